@@ -1,0 +1,21 @@
+snm: hold butterfly of one cell at the retention rail with body bias
+.include $ROOT/cells/bitcell.spice
+
+vvss vss 0 0
+vdda vdda vss {vret}
+vpwa pwa vss {vnb}
+vin in vss 0
+
+* the two halves of one cell, opened at their gates
+xtrue in out_true vss vss vdda vss pwa bitcell_half
+xcomp in out_comp vss vss vdda vss pwa bitcell_half
+
+.dc vin 0 {vret} 2m
+
+.control
+set num_threads=1
+save in out_true out_comp
+run
+wrdata snm.txt v(out_true) v(out_comp)
+.endc
+.end

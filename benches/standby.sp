@@ -1,0 +1,28 @@
+standby: all words held at the retention rail with body bias, read after wake
+.include $ROOT/cells/hayret.spice
+.include $ROOT/benches/stim/standby.sp
+
+* supplies
+vvss vss 0 0
+vdd vdd vss {vdd}
+vhost vdd_host vss {vdd}
+vret vret vss {vret}
+vnb vnb vss {vnb}
+
+xdut clk we wa0 wa1 wa2 wa3 re ra0 ra1 ra2 ra3
++ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
++ sleep rst_n ready asleep vdd vss vret vnb hayret
+
+.include $ROOT/benches/host_load.sp
+
+.tran 20p {tstop} 0 100p
+
+.control
+set num_threads=1
+save xdut.pwa xdut.vdda clk q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
+run
+wrdata standby.txt v(xdut.pwa) v(xdut.vdda) v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
++ v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+.endc
+.end

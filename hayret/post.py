@@ -1,0 +1,120 @@
+"""Figures of the whole-circuit benches, printed as name = value after each ngspice run."""
+import os
+import sys
+from pathlib import Path
+
+from hayret import measure, stimulus
+
+BITS = [f"q{index}" for index in range(stimulus.BITS)]
+EDGE_WINDOW = 5e-9
+
+
+def run_dir():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise measure.MeasureError("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
+def supply():
+    return float(os.environ["SIGNOFF_VDD"])
+
+
+def snm():
+    sweep, curves = measure.read_wrdata(run_dir() / "snm.txt", ["out_true", "out_comp"])
+    print(f"hold_mv = {1e3 * measure.butterfly_snm(sweep, curves['out_true'], curves['out_comp']):.2f}")
+
+
+def rw():
+    program = stimulus.rw_program()
+    time, waves = measure.read_wrdata(run_dir() / "rw.txt", ["clk"] + BITS)
+    bits = [waves[name] for name in BITS]
+    vdd = supply()
+    print(f"errors = {measure.read_errors(time, waves['clk'], bits, program.reads, vdd, EDGE_WINDOW)}")
+    access = measure.access_time(time, waves["clk"], bits, program.reads, vdd, EDGE_WINDOW)
+    print(f"access_ns = {access * 1e9:.3f}")
+
+
+def pins():
+    return {"vdd": supply(), "vret": float(os.environ["SIGNOFF_VRET"]),
+            "vnb": float(os.environ["SIGNOFF_VNB"])}
+
+
+def pin_power(waves, levels):
+    """Power delivered through each supply pin, |V I|."""
+    return {name: abs(levels[name] * waves[f"i_{name}"]) for name in levels}
+
+
+def standby():
+    program = stimulus.standby_program()
+    time, waves = measure.read_wrdata(run_dir() / "standby.txt", ["pwa", "vdda", "clk"] + BITS)
+    bits = [waves[name] for name in BITS]
+    vdd = supply()
+    vnb = float(os.environ["SIGNOFF_VNB"])
+    print(f"errors = {measure.read_errors(time, waves['clk'], bits, program.reads, vdd, EDGE_WINDOW)}")
+    wake_read = next(read for read in program.reads if read.cycle > program.marks["wake"])
+    wake = measure.wake_time(time, waves["clk"], bits, stimulus.clock_rise(program.marks["wake"]),
+                             wake_read, vdd, EDGE_WINDOW)
+    print(f"wake_ns = {wake * 1e9:.2f}")
+    settled = time > stimulus.clock_rise(stimulus.RESET_CYCLES)
+    pwa = waves["pwa"][settled]
+    print(f"pwa_excursion_mv = {1e3 * max(pwa.max(), vnb - pwa.min(), 0.0):.1f}")
+    hold = (time > stimulus.clock_rise(program.marks["stop"] - 1)) & (time < stimulus.clock_rise(program.marks["stop"]))
+    print(f"vdda_hold_mv = {1e3 * waves['vdda'][hold].mean():.1f}")
+
+
+def energy():
+    program = stimulus.energy_program()
+    names = ["i_vdd", "i_vret", "i_vnb", "clk"] + BITS
+    time, waves = measure.read_wrdata(run_dir() / "energy.txt", names)
+    bits = [waves[name] for name in BITS]
+    vdd = supply()
+    print(f"errors = {measure.read_errors(time, waves['clk'], bits, program.reads, vdd, EDGE_WINDOW)}")
+    power = pin_power(waves, pins())
+    worst = 0.0
+    for pattern, (first, last) in program.marks.items():
+        start, stop = stimulus.clock_rise(first), stimulus.clock_rise(last)
+        reads = last - first
+        total = sum(measure.energy(time, value, start, stop) for value in power.values()) / reads
+        worst = max(worst, total)
+        print(f"{pattern}_pj = {total * 1e12:.3f}")
+        for name, value in power.items():
+            print(f"{pattern}_{name}_pj = {measure.energy(time, value, start, stop) / reads * 1e12:.4f}")
+    print(f"read_pj = {worst * 1e12:.3f}")
+
+
+# estimated rail capacitance for the settling test, on the high side
+RAIL_CAPACITANCE = {"vdda": 5e-12, "vddp": 8e-12, "pwa": 2e-12}
+
+
+def power():
+    program = stimulus.power_program()
+    names = ["i_vdd", "i_vret", "i_vnb", "vdda", "vddp", "pwa", "clk"]
+    time, waves = measure.read_wrdata(run_dir() / "power.txt", names)
+    levels = pins()
+    power = pin_power(waves, levels)
+    figures = {}
+    for mode, (first, last) in program.marks.items():
+        # the second half of the stopped-clock hold is the window
+        start = stimulus.clock_rise((first + last) // 2)
+        stop = stimulus.clock_rise(last) - stimulus.PERIOD / 4
+        shares = {name: measure.average_power(time, value, start, stop) for name, value in power.items()}
+        total = sum(shares.values())
+        current = sum(measure.average_power(time, abs(waves[f"i_{name}"]), start, stop) for name in levels)
+        rails = {name: (waves[name], RAIL_CAPACITANCE[name]) for name in RAIL_CAPACITANCE}
+        ratio = measure.settling_ratio(time, rails, start, stop, current)
+        print(f"{mode}_nw = {total * 1e9:.4f}")
+        for name, value in shares.items():
+            print(f"{mode}_{name}_pct = {100 * value / total:.2f}")
+        print(f"{mode}_settling_pct = {100 * ratio:.3f}")
+        if ratio > 0.01:
+            raise measure.MeasureError(f"{mode} window opened before the rails settled ({100 * ratio:.2f}%)")
+        figures[mode] = total
+    print(f"vddp_standby_mv = {1e3 * measure.sample(time, waves['vddp'], stop):.2f}")
+    print(f"standby_pct = {100 * figures['standby'] / figures['idle']:.2f}")
+
+
+BENCHES = {"snm": snm, "rw": rw, "standby": standby, "energy": energy, "power": power}
+
+if __name__ == "__main__":
+    BENCHES[sys.argv[1]]()
