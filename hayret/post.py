@@ -1,6 +1,8 @@
 """Figures of the whole-circuit benches, printed as name = value after each ngspice run."""
 import os
 import sys
+
+import numpy as np
 from pathlib import Path
 
 from hayret import measure, stimulus
@@ -114,7 +116,53 @@ def power():
     print(f"standby_pct = {100 * figures['standby'] / figures['idle']:.2f}")
 
 
-BENCHES = {"snm": snm, "rw": rw, "standby": standby, "energy": energy, "power": power}
+# gate drive below which a switch is taken as off: under every corner's threshold
+THIN_ON_V = 0.5
+THICK_ON_V = 0.6
+RAIL_TOLERANCE_V = 0.05
+
+
+def startup():
+    program = stimulus.startup_program()
+    gates = ["bias_to_vss", "bias_to_vnb", "periphery_header", "periphery_discharge",
+             "array_weak", "array_main", "retention"]
+    names = ["vdd", "pwa", "vdda", "ready", "clk"] + BITS + gates
+    time, waves = measure.read_wrdata(run_dir() / "startup.txt", names)
+    levels = pins()
+    vdd, vret, vnb = levels["vdd"], levels["vret"], levels["vnb"]
+    bits = [waves[name] for name in BITS]
+    errors = 0
+
+    for mark in ("first", "second"):
+        at = stimulus.clock_rise(program.marks[mark])
+        checks = {"pwa": abs(measure.sample(time, waves["pwa"], at)) < RAIL_TOLERANCE_V,
+                  "vdda": abs(measure.sample(time, waves["vdda"], at) - vdd) < RAIL_TOLERANCE_V,
+                  "ready": measure.sample(time, waves["ready"], at) > vdd / 2}
+        for name, passed in checks.items():
+            print(f"{mark}_{name}_ok = {int(passed)}")
+            errors += 0 if passed else 1
+    for read in program.reads:
+        wrong = measure.read_errors(time, waves["clk"], bits, [read], vdd, EDGE_WINDOW)
+        errors += 1 if wrong else 0
+    print(f"read_bits_wrong = {measure.read_errors(time, waves['clk'], bits, program.reads, vdd, EDGE_WINDOW)}")
+
+    supply_now = waves["vdd"]
+    pairs = {
+        "bias": (waves["bias_to_vss"] - np.minimum(waves["pwa"], 0.0) > THICK_ON_V,
+                 waves["bias_to_vnb"] - vnb > THICK_ON_V),
+        "periphery": (supply_now - waves["periphery_header"] > THIN_ON_V,
+                      waves["periphery_discharge"] > THIN_ON_V),
+        "array": (np.maximum(supply_now - waves["array_weak"], supply_now - waves["array_main"]) > THIN_ON_V,
+                  waves["retention"] - np.minimum(waves["vdda"], vret) > THIN_ON_V),
+    }
+    for name, (first, second) in pairs.items():
+        both = measure.overlap_time(time, first, second)
+        print(f"{name}_overlap_ns = {both * 1e9:.3f}")
+        errors += 1 if both > 0 else 0
+    print(f"errors = {errors}")
+
+
+BENCHES = {"startup": startup, "snm": snm, "rw": rw, "standby": standby, "energy": energy, "power": power}
 
 if __name__ == "__main__":
     BENCHES[sys.argv[1]]()

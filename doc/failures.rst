@@ -1,0 +1,19 @@
+Design failures
+===============
+
+Each entry is a failure met while the design was built, with its cause and its fix.
+
+.. list-table::
+   :header-rows: 1
+
+   * - failure
+     - cause
+     - fix
+   * - The sequencer's wl_clamp and p_off flip-flops were merged by synthesis, which left two
+       ports of the sequencer subcircuit on one net.
+     - Both outputs have the same next-state function.
+     - Every flip-flop is marked keep before synthesis.
+   * - The first whole-circuit run stopped on an unknown standard cell.
+     - A mapped netlist given as a prepared netlist is not searched for the PDK cells it uses,
+       so they were never included.
+     - The mapped sequencer is given to the sign-off configuration as a schematic.
