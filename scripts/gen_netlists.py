@@ -58,7 +58,7 @@ def top_netlist():
              "xbs bias pwa vdd vss vnb bias_switch",
              "",
              "* clocks",
-             "xtim clk dwl ck ck_n pre_n vddp vss timing",
+             "xtim clk dwl ck_n pre_n lat lat_n vddp vss timing",
              "",
              "* decoders",
              f"xwdec {bus('wa', 4)} we access_en ck_n wl_clamp {bus('wwl', WORDS)} wdwl vddp vss decoder",
@@ -72,7 +72,7 @@ def top_netlist():
     for column in range(BITS):
         lines.append(f"xwd{column} d{column} wl_clamp wbl{column} wblb{column} vddp vss write_driver")
     for column in range(BITS):
-        lines.append(f"xrc{column} rbl{column} pre_n ck ck_n rdata{column} vddp vss read_column")
+        lines.append(f"xrc{column} rbl{column} pre_n lat lat_n rdata{column} vddp vss read_column")
     for column in range(BITS):
         lines.append(f"xoi{column} rdata{column} iso_n q{column} vdd vss output_iso")
     lines += ["", ".ends"]

@@ -38,6 +38,8 @@ iwrite vdda vss pwl(0 0
 
 .control
 set num_threads=1
+
+* the leakage limit holds at 27 c; a run at another temperature sets it to 0
 let leak_limit = 50e-12
 
 save v(vdd) v(vdda) v(pwa) v(ret) v(supply) i(vsupply)
@@ -64,6 +66,8 @@ let i_standby = -1
 let i_header = 1
 let i_weak = 1
 let vdda_up = 0
+let npts = 0
+let npts = length(time)
 
 * timing references
 meas tran t_entry when v(ret)=half rise=1
@@ -88,6 +92,9 @@ let droop_mv = 1e3 * max(drop_before, drop_after)
 let droop_pct = 100 * max(drop_before, drop_after) / vfull
 
 * standby leakage
+* the check is on the header channel current: 3 us after entry the block
+* current from vdd still carries a slow gate-charge relaxation of the models,
+* so it is printed for reference only
 meas tran i_standby avg i(vsupply) from=3900n to=4190n
 meas tran i_header avg @m.xdut.xhm.msky130_fd_pr__pfet_01v8_hvt[id] from=3900n to=4190n
 meas tran i_weak avg @m.xdut.xhw.msky130_fd_pr__pfet_01v8_hvt[id] from=3900n to=4190n
@@ -99,7 +106,6 @@ let vdd_leak_pa = -i_standby * 1e12
 let i_hdr = abs(@m.xdut.xhw.msky130_fd_pr__pfet_01v8_hvt[id]) + abs(@m.xdut.xhm.msky130_fd_pr__pfet_01v8_hvt[id])
 let i_rsw = abs(@m.xdut.xrs.msky130_fd_pr__nfet_01v8[id])
 let both = (i_hdr gt 1e-6) and (i_rsw gt 1e-6)
-let npts = length(time)
 let k = 1
 let run_start = 0
 let overlap_ns = 0
@@ -122,6 +128,9 @@ meas tran vdd_up find v(vdd) at=1090n
 let powerup_mv = (vdd_up - vdda_up) * 1e3
 
 * checks
+if npts < 1000
+  let errors = errors + 1
+end
 if wake_ns > 20
   let errors = errors + 1
 end

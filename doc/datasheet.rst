@@ -1,0 +1,127 @@
+HAYRET datasheet
+================
+
+HAYRET is a 16-word by 16-bit register file with one write port and one read port, built from
+transistors on SKY130 (sky130A, 1.8 V devices). Its 8T cell keeps every bit in standby on an
+array rail collapsed to the 0.6 V retention pin, with the array's p-well pulled to a negative
+bias through a deep n-well. The latch devices are drawn at twice the minimum length to narrow
+the spread of the data retention voltage, following "SRAM Cell Optimization for Ultra-Low Power
+Standby", Sections 2.2 and 6.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - level
+     - function
+   * - clk
+     - in
+     - VDD
+     - clock; the access takes place while clk is low
+   * - we, wa[3:0], d[15:0]
+     - in
+     - VDD
+     - write port, launched by the host after clk rises
+   * - re, ra[3:0]
+     - in
+     - VDD
+     - read port, launched by the host after clk rises
+   * - q[15:0]
+     - out
+     - VDD
+     - read data, captured by the host at the clk rise that ends the access; low in standby
+   * - sleep
+     - in
+     - VDD
+     - standby request, sampled at clk rise
+   * - rst_n
+     - in
+     - VDD
+     - sequencer reset, asserted low, released synchronously
+   * - ready
+     - out
+     - VDD
+     - high when the host may start an access
+   * - asleep
+     - out
+     - VDD
+     - high once standby entry is complete; clk may stop only after it is high
+   * - vdd
+     - supply
+     - 1.62 to 1.98 V
+     - always-on supply
+   * - vss
+     - ground
+     - 0 V
+     -
+   * - vret
+     - supply
+     - 0.6 V
+     - retention rail; sources the array leakage in standby and sinks the rail's discharge at
+       entry
+   * - vnb
+     - bias
+     - -0.4 V
+     - NMOS reverse body bias, applied to the array p-well in standby
+
+Operation
+---------
+
+The clock period is 20 ns. Inputs are launched 1.5 ns after clk rises. While clk is high the
+read bitlines are precharged and the decoders resolve the new addresses. While clk is low the
+selected write and read wordlines are high, the write drivers force the write bitlines, and the
+read column evaluates. The read latch is transparent while clk is low and closes at clk rise.
+The read bitline precharge starts only after clk is high and a dummy read wordline, loaded like
+a real one, has returned low, so precharge never fights a conducting read stack.
+
+A write and a read to different words may share a cycle. A read of the word written in the
+same cycle returns undefined data, and the host must forward its write data in that case.
+
+An access may start only in a cycle that follows a clk rise at which ready was sampled high.
+The decoders are enabled by an internal signal that falls one cycle after ready, so an access
+launched at the rise that samples sleep still completes.
+
+Standby
+-------
+
+The sequencer samples sleep at clk rise and moves one step a cycle. If sleep changes part-way,
+the sequencer walks back from the step it has reached.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - entry (sleep high)
+     - wake (sleep low)
+   * - 1
+     - ready low
+     - array rail to VDD, asleep low
+   * - 2
+     - decoders disabled
+     - p-well to VSS
+   * - 3
+     - outputs isolated
+     - periphery discharge off
+   * - 4
+     - wordline and bitline clamps on, periphery header off
+     - periphery header on, clamps off
+   * - 5
+     - periphery rail discharged
+     - outputs released, decoders enabled, ready high
+   * - 6
+     - p-well to vnb
+     -
+   * - 7
+     - array rail to vret
+     -
+   * - 8
+     - asleep high
+     -
+
+Reset sets every switch control to its active state at once. The interlocks inside the bias
+switch, the array header and the periphery header turn that into an orderly return with dead
+time in each pair. ready rises on the third clk rise after rst_n is released.
