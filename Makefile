@@ -35,7 +35,7 @@ signoff: all
 	signoff run signoff/hayret.toml
 
 blocks: all
-	cd build && for bench in ../benches/blocks/*.sp; do ngspice -b $$bench; done
+	for bench in benches/blocks/*.sp; do ngspice -b $$bench; done
 
 clean:
 	rm -rf build

@@ -20,6 +20,10 @@ xdut clk we wa0 wa1 wa2 wa3 re ra0 ra1 ra2 ra3
 * leakage at 27 c, so it is lowered here
 .option gmin=1e-15
 
+* gear integration, because trapezoidal ringing on the stopped-clock windows is far larger
+* than the leakage being measured
+.option method=gear
+
 .tran 20p {tstop} 0 1n
 
 .control

@@ -17,7 +17,7 @@ xdut clk we wa0 wa1 wa2 wa3 re ra0 ra1 ra2 ra3
 
 .include $ROOT/benches/host_load.sp
 
-.tran 20p {tstop} 0 200p
+.tran 20p {tstop} 0 1n
 
 .control
 set num_threads=1

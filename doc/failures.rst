@@ -24,3 +24,19 @@ Each entry is a failure met while the design was built, with its cause and its f
        discharged.
      - A replica read column, loaded like a real one and a little slower, opens the latches only
        once evaluation is done. Each output now moves at most once per read.
+   * - The first power run read 123% standby over idle at tt 27 C, with 100 uA flowing from the
+       p-well into the vnb pin in standby and currents of tens of microamperes on vdd.
+     - Two causes. The PDK's parasitic diode models of the p-well to deep n-well and deep n-well
+       to substrate junctions, placed in the array, left the operating point with a current
+       imbalance of about 100 uA at the p-well (seen with one cell and one diode, and gone
+       without the diode). And the power was integrated as |V I| at every time step, which
+       rectified the trapezoidal integration's ringing on the stopped-clock windows.
+     - The pocket junctions are linear capacitance estimates until the array is drawn and
+       extracted. Each pin's power is taken from its average current, and the power deck
+       integrates with the gear method.
+   * - The first standby run could not give a wake time: no output moved in the first read
+       after wake.
+     - The latches keep their data until a read opens them, and the first word read after wake
+       matched the state in which they woke.
+     - The first word read after wake is an all-on word, and a read in which no output moves
+       still fails the measurement rather than passing.

@@ -43,8 +43,9 @@ def pins():
 
 
 def pin_power(waves, levels):
-    """Power delivered through each supply pin, |V I|."""
-    return {name: abs(levels[name] * waves[f"i_{name}"]) for name in levels}
+    """Power delivered by each supply pin into the macro, signed, so that numerical ringing
+    of the integration averages out instead of being rectified."""
+    return {name: -levels[name] * waves[f"i_{name}"] for name in levels}
 
 
 def standby():
@@ -100,9 +101,10 @@ def power():
         # the second half of the stopped-clock hold is the window
         start = stimulus.clock_rise((first + last) // 2)
         stop = stimulus.clock_rise(last) - stimulus.PERIOD / 4
-        shares = {name: measure.average_power(time, value, start, stop) for name, value in power.items()}
+        # each pin's |V I| from its average current
+        shares = {name: abs(measure.average_power(time, value, start, stop)) for name, value in power.items()}
         total = sum(shares.values())
-        current = sum(measure.average_power(time, abs(waves[f"i_{name}"]), start, stop) for name in levels)
+        current = sum(abs(measure.average_power(time, waves[f"i_{name}"], start, stop)) for name in levels)
         rails = {name: (waves[name], RAIL_CAPACITANCE[name]) for name in RAIL_CAPACITANCE}
         ratio = measure.settling_ratio(time, rails, start, stop, current)
         print(f"{mode}_nw = {total * 1e9:.4f}")

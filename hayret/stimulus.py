@@ -184,9 +184,10 @@ def standby_program(hold_cycles=5):
     program = Program()
     written = [0, 5, 10]
     last = 15
+    first_after_wake = 3
     for word in range(WORDS):
         if word not in written and word != last:
-            program.load(word, stored_word(word))
+            program.load(word, ALL_STACKS_ON if word == first_after_wake else stored_word(word))
     reset(program)
     for word in written:
         program.access(write=(word, stored_word(word)))
@@ -200,7 +201,9 @@ def standby_program(hold_cycles=5):
     program.idle(1, sleep=1)
     program.marks["wake"] = program.idle(1, sleep=0) + 1
     program.idle(5)
-    for word in range(WORDS):
+
+    # an all-on word first, so that its read moves the outputs whatever state the latches woke in
+    for word in [first_after_wake] + [word for word in range(WORDS) if word != first_after_wake]:
         program.access(read=word)
     program.idle(1)
     return program

@@ -10,9 +10,10 @@ BITS = 16
 WORDLINE_WIRE_F = 8e-15
 BITLINE_WIRE_F = 6e-15
 
-# deep n-well pocket around the array, in um^2 and um
-POCKET_AREA = 2250
-POCKET_PERIMETER = 190
+# deep n-well pocket junctions, as linear estimates: the PDK's diode models for these
+# junctions upset ngspice's operating point in circuit, so their leakage is not counted
+PWELL_POCKET_F = 0.8e-12
+POCKET_SUBSTRATE_F = 0.5e-12
 
 
 def bus(name, count=BITS):
@@ -36,11 +37,9 @@ def array_netlist():
     for column in range(BITS):
         for line in ("wbl", "wblb", "rbl"):
             lines.append(f"c{line}{column} {line}{column} vss {BITLINE_WIRE_F:g}")
-    lines += ["", "* deep n-well pocket",
-              f"xpwell pwa vdda sky130_fd_pr__model__parasitic__diode_pw2dn "
-              f"area={POCKET_AREA} perim={POCKET_PERIMETER}",
-              f"xdnwell vss vdda sky130_fd_pr__model__parasitic__diode_ps2dn "
-              f"area={POCKET_AREA} perim={POCKET_PERIMETER}",
+    lines += ["", "* deep n-well pocket junctions",
+              f"cpwell pwa vdda {PWELL_POCKET_F:g}",
+              f"cdnwell vdda vss {POCKET_SUBSTRATE_F:g}",
               "", ".ends"]
     return "\n".join(lines) + "\n"
 
