@@ -125,3 +125,42 @@ the sequencer walks back from the step it has reached.
 Reset sets every switch control to its active state at once. The interlocks inside the bias
 switch, the array header and the periphery header turn that into an orderly return with dead
 time in each pair. ready rises on the third clk rise after rst_n is released.
+
+Corners
+-------
+
+The PDK's sf section is fast NMOS with slow PMOS, and fs the reverse, whatever the comment in
+its library file says. The skew bench shows it with the constant-current threshold (100 nA
+times W/L at 50 mV of drain voltage) of a 1/0.15 device of each type, at each corner's own
+temperature. sf is compared with ss (both at 125 C) and fs with ff (both at -40 C).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - temperature
+     - nfet_01v8 threshold
+     - pfet_01v8 threshold
+   * - tt
+     - 27 C
+     - 693 mV
+     - 762 mV
+   * - ss
+     - 125 C
+     - 659 mV
+     - 601 mV
+   * - sf
+     - 125 C
+     - 568 mV
+     - 637 mV
+   * - ff
+     - -40 C
+     - 707 mV
+     - 867 mV
+   * - fs
+     - -40 C
+     - 807 mV
+     - 814 mV
+
+The read-bitline keeper is sized against the leakage of 15 idle read stacks at sf, and the
+write against the pull-up at fs.

@@ -38,9 +38,17 @@ row's limit is the specification's.
 | row | figure | limit | result | run |
 |---|---|---|---|---|
 | function_typical | rw.errors | 0 bits | 0 | rw, tt, schematic |
-| read_access | rw.access_ns | 5 ns at ss 1.62 V, extracted | 1.36 ns | rw, tt, schematic |
-| read_energy | energy.read_pj | 4 pJ | 3.25 pJ | energy, tt, schematic |
-| retention_snm | snm.hold_mv | 50 mV, mean minus 3 sigma | 230 mV | snm, tt 125 C, 30 mismatch samples |
+| checkerboard | rw.errors | 0 bits at every corner, extracted | 0 at tt, ss, sf and fs | rw, schematic |
+| read_access | rw.access_ns | 5 ns at ss 1.62 V, extracted | 2.09 ns at ss (1.36 at tt) | rw, schematic |
+| startup | startup.errors | 0 checks | 0 at tt | startup, schematic |
+| standby_retention | standby.errors | 0 bits | 0 at tt | standby, schematic |
+| standby_power | power.standby_pct | 20% at tt, 27 and 125 C | 14.9% at 27 C, 13.6% at 125 C | power, schematic |
+| read_energy | energy.read_pj | 4 pJ | 3.25 pJ (checkerboard words; all-on words 2.55 pJ) | energy, tt, schematic |
+| retention_snm | snm.hold_mv | 50 mV, mean minus 3 sigma, 125 C | 230 mV at tt | snm, schematic, 30 mismatch samples |
+
+Idle power with the clock stopped at tt is 84.9 nW at 27 C and 8.63 uW at 125 C (power bench).
+The p-well and deep n-well junctions of the array are linear capacitance estimates in these
+runs, so their leakage is not in the standby figure (see `signoff/pending`).
 
 The figures at every corner are those of the last `signoff run`, whose table is left in
 `build/signoff/hayret/`. The rows not met yet, and the parts not built yet, are listed in
@@ -70,3 +78,19 @@ row of the specification. Only a `signoff run` whose last line is SIGNOFF PASS i
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | tests of the measurement code and the planted faults |
 | `doc/` | datasheet, design review and design failures |
+
+## CPU time of the benches
+
+One ngspice run at tt, with one thread, measured on this machine with three to seven other runs
+going at once. About four minutes of each whole-circuit run is the expansion of the netlist
+before the analysis starts.
+
+| bench | runs at tt | wall time |
+|---|---|---|
+| rw | 1 | 12 to 16 min |
+| standby | 1 | 29 min |
+| startup | 1 | 8 min |
+| power | 2 (27 and 125 C) | 15 min |
+| energy | 1 | 12.5 min |
+| snm | 30 mismatch samples | 2.4 s |
+| skew | 1 | under 1 s |
