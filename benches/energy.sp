@@ -16,7 +16,8 @@ xdut clk we wa0 wa1 wa2 wa3 re ra0 ra1 ra2 ra3
 
 .include $ROOT/benches/host_load.sp
 
-.tran 20p {tstop} 0 100p
+* the step is bounded at 0.5 ns; edges are still resolved by the local error control
+.tran 20p {tstop} 0 500p
 
 .control
 set num_threads=1

@@ -40,3 +40,15 @@ Each entry is a failure met while the design was built, with its cause and its f
        matched the state in which they woke.
      - The first word read after wake is an all-on word, and a read in which no output moves
        still fails the measurement rather than passing.
+   * - The first whole sign-off run lost several whole-circuit runs to the kernel's
+       out-of-memory killer.
+     - Each whole-circuit ngspice run holds about 3.1 GB, because every PDK transistor instance
+       carries its own model card, and eight runs at once exceeded the machine's 23 GB.
+     - The CI script bounds the runs at once by memory as well as by cores.
+   * - The whole-circuit benches took 12 to 36 minutes each at tt, too long for every corner in
+       one CI run.
+     - An explicit maximum step of 0.1 to 0.2 ns forced small steps through the quiet half of
+       every cycle.
+     - The maximum step is 0.5 ns (1 ns for the supply ramp and the stopped-clock windows), and
+       the edges are left to ngspice's local error control. The startup bench went from 36 to
+       8 minutes and still met its row at tt.

@@ -42,11 +42,13 @@ row's limit is the specification's.
 | read_access | rw.access_ns | 5 ns at ss 1.62 V, extracted | 2.09 ns at ss (1.36 at tt) | rw, schematic |
 | startup | startup.errors | 0 checks | 0 at tt | startup, schematic |
 | standby_retention | standby.errors | 0 bits | 0 at tt | standby, schematic |
+| wake_to_read | standby.wake_ns | 200 ns | 111 ns at tt | standby, schematic |
 | standby_power | power.standby_pct | 20% at tt, 27 and 125 C | 14.9% at 27 C, 13.6% at 125 C | power, schematic |
 | read_energy | energy.read_pj | 4 pJ | 3.25 pJ (checkerboard words; all-on words 2.55 pJ) | energy, tt, schematic |
 | retention_snm | snm.hold_mv | 50 mV, mean minus 3 sigma, 125 C | 230 mV at tt | snm, schematic, 30 mismatch samples |
 
 Idle power with the clock stopped at tt is 84.9 nW at 27 C and 8.63 uW at 125 C (power bench).
+The peak p-well excursion over standby entry and wake is 32 mV at tt (standby bench).
 The p-well and deep n-well junctions of the array are linear capacitance estimates in these
 runs, so their leakage is not in the standby figure (see `signoff/pending`).
 
