@@ -17,7 +17,9 @@ xdut clk we wa0 wa1 wa2 wa3 re ra0 ra1 ra2 ra3
 .include $ROOT/benches/host_load.sp
 
 * the step is bounded at 0.5 ns; edges are still resolved by the local error control
-.tran 20p {tstop} 0 500p
+* uic skips the operating point, which at ff fell into gmin stepping for over half an hour;
+* the preloaded words are initial conditions and reset settles everything else
+.tran 20p {tstop} 0 500p uic
 
 .control
 set num_threads=1

@@ -52,3 +52,10 @@ Each entry is a failure met while the design was built, with its cause and its f
      - The maximum step is 0.5 ns (1 ns for the supply ramp and the stopped-clock windows), and
        the edges are left to ngspice's local error control. The startup bench went from 36 to
        8 minutes and still met its row at tt.
+   * - At ff the rw and standby benches spent over half an hour in the operating point, in
+       ngspice's dynamic gmin stepping, and never reached the transient.
+     - The whole circuit with preloaded words at -40 C and 1.98 V did not converge by plain
+       Newton iteration, and gmin stepping over about 3,600 transistors is very slow.
+     - Both benches start their transient from initial conditions (uic). The preloaded words are
+       initial conditions and the reset cycles settle every other node. rw at ff then ran in
+       11 minutes with no errors.

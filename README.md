@@ -38,17 +38,22 @@ row's limit is the specification's.
 | row | figure | limit | result | run |
 |---|---|---|---|---|
 | function_typical | rw.errors | 0 bits | 0 | rw, tt, schematic |
-| checkerboard | rw.errors | 0 bits at every corner, extracted | 0 at tt, ss, sf and fs | rw, schematic |
-| read_access | rw.access_ns | 5 ns at ss 1.62 V, extracted | 2.09 ns at ss (1.36 at tt) | rw, schematic |
-| startup | startup.errors | 0 checks | 0 at tt | startup, schematic |
-| standby_retention | standby.errors | 0 bits | 0 at tt | standby, schematic |
-| wake_to_read | standby.wake_ns | 200 ns | 111 ns at tt | standby, schematic |
+| checkerboard | rw.errors | 0 bits at every corner, extracted | 0 at tt, ss, ff, sf and fs | rw, schematic |
+| read_access | rw.access_ns | 5 ns at ss 1.62 V, extracted | 2.11 ns at ss (tt 1.37, ff 0.92, sf 1.22, fs 1.75) | rw, schematic |
+| startup | startup.errors | 0 checks | 0 at every corner | startup, schematic |
+| standby_retention | standby.errors | 0 bits | 0 at tt, ss, sf and fs | standby, schematic |
+| wake_to_read | standby.wake_ns | 200 ns | 111 to 112 ns at tt, ss, sf and fs | standby, schematic |
 | standby_power | power.standby_pct | 20% at tt, 27 and 125 C | 14.9% at 27 C, 13.6% at 125 C | power, schematic |
-| read_energy | energy.read_pj | 4 pJ | 3.25 pJ (checkerboard words; all-on words 2.55 pJ) | energy, tt, schematic |
+| read_energy | energy.read_pj | 4 pJ | 2.73 pJ (checkerboard words; all-on words 2.32 pJ) | energy, tt, schematic |
 | retention_snm | snm.hold_mv | 50 mV, mean minus 3 sigma, 125 C | 230 mV at tt | snm, schematic, 30 mismatch samples |
 
+The figures at ff of rw come from a single `signoff sim` run after the benches were changed to
+start from initial conditions. The standby figures at ff are not in this table yet, because the
+last whole run stopped in the operating point there (see `doc/failures.rst`).
+
 Idle power with the clock stopped at tt is 84.9 nW at 27 C and 8.63 uW at 125 C (power bench).
-The peak p-well excursion over standby entry and wake is 32 mV at tt (standby bench).
+The peak p-well excursion over standby entry and wake is 27 to 37 mV at tt, ss, sf and fs
+(standby bench).
 The p-well and deep n-well junctions of the array are linear capacitance estimates in these
 runs, so their leakage is not in the standby figure (see `signoff/pending`).
 
@@ -83,16 +88,16 @@ row of the specification. Only a `signoff run` whose last line is SIGNOFF PASS i
 
 ## CPU time of the benches
 
-One ngspice run at tt, with one thread, measured on this machine with three to seven other runs
-going at once. About four minutes of each whole-circuit run is the expansion of the netlist
+One ngspice run, with one thread, measured on this machine with four to seven other runs going at
+once, after the maximum step was raised to 0.5 ns. About four minutes of each whole-circuit run is the expansion of the netlist
 before the analysis starts.
 
 | bench | runs at tt | wall time |
 |---|---|---|
-| rw | 1 | 12 to 16 min |
-| standby | 1 | 29 min |
+| rw | 1 | 8 to 11 min |
+| standby | 1 | 15 to 20 min |
 | startup | 1 | 8 min |
 | power | 2 (27 and 125 C) | 15 min |
-| energy | 1 | 12.5 min |
+| energy | 1 | 12.5 min (before the step change) |
 | snm | 30 mismatch samples | 2.4 s |
 | skew | 1 | under 1 s |
