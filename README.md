@@ -41,15 +41,15 @@ row's limit is the specification's.
 | checkerboard | rw.errors | 0 bits at every corner, extracted | 0 at tt, ss, ff, sf and fs | rw, schematic |
 | read_access | rw.access_ns | 5 ns at ss 1.62 V, extracted | 2.11 ns at ss (tt 1.37, ff 0.92, sf 1.22, fs 1.75) | rw, schematic |
 | startup | startup.errors | 0 checks | 0 at every corner | startup, schematic |
-| standby_retention | standby.errors | 0 bits | 0 at tt, ss, sf and fs | standby, schematic |
-| wake_to_read | standby.wake_ns | 200 ns | 111 to 112 ns at tt, ss, sf and fs | standby, schematic |
+| standby_retention | standby.errors | 0 bits | 0 at every corner | standby, schematic |
+| wake_to_read | standby.wake_ns | 200 ns | 111 to 112 ns at every corner | standby, schematic |
 | standby_power | power.standby_pct | 20% at tt, 27 and 125 C | 14.9% at 27 C, 13.6% at 125 C | power, schematic |
 | read_energy | energy.read_pj | 4 pJ | 2.73 pJ (checkerboard words; all-on words 2.32 pJ) | energy, tt, schematic |
 | retention_snm | snm.hold_mv | 50 mV, mean minus 3 sigma, 125 C | 230 mV at tt | snm, schematic, 30 mismatch samples |
 
-The figures at ff of rw come from a single `signoff sim` run after the benches were changed to
-start from initial conditions. The standby figures at ff are not in this table yet, because the
-last whole run stopped in the operating point there (see `doc/failures.rst`).
+The rw and standby figures at ff come from single `signoff sim` runs made after those benches
+were changed to start from initial conditions (see `doc/failures.rst`). The other figures come
+from the last whole `signoff run`.
 
 Idle power with the clock stopped at tt is 84.9 nW at 27 C and 8.63 uW at 125 C (power bench).
 The peak p-well excursion over standby entry and wake is 27 to 37 mV at tt, ss, sf and fs
