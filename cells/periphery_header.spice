@@ -22,7 +22,7 @@ xgp gate on vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3
 xgn gate on vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * header
-* high threshold for a low off-state leakage at full vds, wide for under 5% drop
+* high threshold for a low off-state leakage at full vds, wide for a small drop at access
 xhd vddp gate vdd vdd sky130_fd_pr__pfet_01v8_hvt w=100 l=0.15 nf=20 ad=14.5 as=14.5 pd=116 ps=116
 
 * discharge

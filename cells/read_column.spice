@@ -6,7 +6,7 @@ xpre rbl pre_n vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244
 
 * keeper
 * long channel: carries the leakage of 15 idle stacks at sf 125 c, yet one
-* conducting stack at fs -40 c wins by a wide margin
+* conducting stack still wins at fs -40 c
 xkp rbl sense vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=3.0 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * sense inverter
