@@ -6,14 +6,11 @@ from pathlib import Path
 WORDS = 16
 BITS = 16
 
-# estimated wire loads until the array is drawn, from a 3.0 um by 2.2 um cell pitch
+# estimated wire loads of the array lines, placed at the top level while the schematic
+# array is simulated, from a 3.0 um by 2.2 um cell pitch
+WIRE_ESTIMATES = True
 WORDLINE_WIRE_F = 8e-15
 BITLINE_WIRE_F = 6e-15
-
-# deep n-well pocket junctions, as linear estimates: the PDK's diode models for these
-# junctions upset ngspice's operating point in circuit, so their leakage is not counted
-PWELL_POCKET_F = 0.8e-12
-POCKET_SUBSTRATE_F = 0.5e-12
 
 
 def bus(name, count=BITS):
@@ -30,18 +27,19 @@ def array_netlist():
         for column in range(BITS):
             lines.append(f"xr{row}c{column} wwl{row} rwl{row} wbl{column} wblb{column} rbl{column} "
                          f"vdda vss pwa bitcell")
-    lines += ["", "* estimated wire loads"]
+    lines += ["", ".ends"]
+    return "\n".join(lines) + "\n"
+
+
+def wire_estimates():
+    lines = ["", "* estimated wire loads"]
     for row in range(WORDS):
         lines.append(f"cwwl{row} wwl{row} vss {WORDLINE_WIRE_F:g}")
         lines.append(f"crwl{row} rwl{row} vss {WORDLINE_WIRE_F:g}")
     for column in range(BITS):
         for line in ("wbl", "wblb", "rbl"):
             lines.append(f"c{line}{column} {line}{column} vss {BITLINE_WIRE_F:g}")
-    lines += ["", "* deep n-well pocket junctions",
-              f"cpwell pwa vdda {PWELL_POCKET_F:g}",
-              f"cdnwell vdda vss {POCKET_SUBSTRATE_F:g}",
-              "", ".ends"]
-    return "\n".join(lines) + "\n"
+    return lines
 
 
 def top_netlist():
@@ -66,6 +64,7 @@ def top_netlist():
              "* array",
              f"xarr {bus('wwl', WORDS)} {bus('rwl', WORDS)} {bus('wbl')} {bus('wblb')} {bus('rbl')} "
              "vdda vss pwa array",
+             "xpocket pwa vdda vss pocket",
              "",
              "* columns"]
     for column in range(BITS):
@@ -74,6 +73,8 @@ def top_netlist():
         lines.append(f"xrc{column} rbl{column} pre_n lat lat_n rdata{column} vddp vss read_column")
     for column in range(BITS):
         lines.append(f"xoi{column} rdata{column} iso_n q{column} vdd vss output_iso")
+    if WIRE_ESTIMATES:
+        lines += wire_estimates()
     lines += ["", ".ends"]
     return "\n".join(lines) + "\n"
 
