@@ -2,9 +2,10 @@ PYTHON ?= python3
 export TMPDIR := /tmp
 
 GENERATED = cells/array.spice cells/hayret.spice benches/stim/rw.sp benches/stim/standby.sp \
-            benches/stim/energy.sp benches/stim/power.sp benches/stim/startup.sp
+            benches/stim/energy.sp benches/stim/power.sp benches/stim/startup.sp \
+            benches/stim/same_address.sp
 
-.PHONY: all netlists sequencer test rw signoff blocks clean
+.PHONY: all netlists sequencer test rw signoff blocks records clean
 
 all: netlists sequencer
 
@@ -33,6 +34,15 @@ rw: all
 
 signoff: all
 	signoff run signoff/hayret.toml
+
+records: all build/records/power_gmin16.sp
+	signoff sim benches/records/records.toml same_address --corner tt --out build/records/same_address
+	signoff sim benches/records/records.toml power_gmin16 --corner tt --at temp=27,125 --out build/records/power_gmin16
+
+build/records/power_gmin16.sp: benches/power.sp
+	@mkdir -p build/records
+	sed 's/^\.option gmin=1e-15/.option gmin=1e-16/' $< > $@
+	grep -q '^\.option gmin=1e-16' $@
 
 blocks: all
 	for bench in benches/blocks/*.sp; do ngspice -b $$bench; done

@@ -94,6 +94,41 @@ they could show. The plan was then fixed. A second reading of the plan added the
      - minor
      - Budget restated at 3.2 pJ.
      - energy bench, split by supply
+   * - R13
+     - The bias switch's level shifter set thick pull-ups with 1.62 V of gate drive against
+       cross-coupled pull-downs with 2.02 V (VDD - VNB). With 2 pF on PWA it took 1.6 us to pull
+       PWA below -0.3 V at ss -40 C 1.62 V and about 30 us at sf -40 C 1.62 V, so the rail
+       collapsed with the p-well still at VSS. No locked corner is cold at low supply with slow
+       PMOS.
+     - serious
+     - A level shifter that flips in nanoseconds at every process, -40 and 125 C, 1.62 and
+       1.98 V.
+     - bias_switch bench, rows bias_entry, bias_wake, bias_overlap and bias_errors at every
+       corner and at each crossing of temperature and supply
+   * - R14
+     - The standby bench judged only read errors and wake time, so a run in which retention was
+       never entered (PWA at 0 V and VDDA at VDD, correct data) passed.
+     - serious
+     - During the hold VDDA must be within 50 mV of VRET and PWA within 50 mV of VNB, or the
+       bench fails. The p-well excursion is taken from the rail that PWA should be on at each
+       moment.
+     - tests of the standby measurement, with that waveform and with a garbled file
+   * - R15
+     - Reset was applied only at entry step 5, so the reset path through the bias switch and
+       array header interlocks with bias and ret high was never exercised.
+     - minor
+     - The startup program also resets at entry step 8 with the clock stopped.
+     - startup bench (overlap and rails after each reset)
+   * - R16
+     - The pocket junctions were linear capacitors, because a PDK diode placed in the array had
+       left the p-well with a current imbalance of about 100 uA. The PDK's p-well to deep n-well
+       diode has a series resistance so small that, with its anode away from 0 V, its current
+       is below the resolution of the solver, so it is lost or replaced by a rounding error.
+     - minor
+     - The PDK's p-well to deep n-well and substrate to deep n-well diodes, anodes at the p-well
+       and the substrate, with areas and perimeters of the drawn pocket, in a block of their own
+       outside the array cell.
+     - standby and power benches (the pocket block is in the whole circuit)
    * - S1
      - A read and a write to the same word in one cycle returns neither the old nor the new data.
      - minor

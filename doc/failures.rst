@@ -26,14 +26,19 @@ Each entry is a failure met while the design was built, with its cause and its f
        once evaluation is done. Each output now moves at most once per read.
    * - The first power run read 123% standby over idle at tt 27 C, with 100 uA flowing from the
        p-well into the vnb pin in standby and currents of tens of microamperes on vdd.
-     - Two causes. The PDK's parasitic diode models of the p-well to deep n-well and deep n-well
-       to substrate junctions, placed in the array, left the operating point with a current
-       imbalance of about 100 uA at the p-well (seen with one cell and one diode, and gone
-       without the diode). And the power was integrated as |V I| at every time step, which
-       rectified the trapezoidal integration's ringing on the stopped-clock windows.
-     - The pocket junctions are linear capacitance estimates until the array is drawn and
-       extracted. Each pin's power is taken from its average current, and the power deck
-       integrates with the gear method.
+     - Two causes. The PDK's p-well to deep n-well diode model carries a series resistance of
+       under a nanoohm, so once its anode sits away from 0 V the current through
+       that resistance is below the resolution of the anode's voltage in double precision. The
+       solver then leaves the p-well with a current error of up to about 100 uA, or with the
+       junction current missing. One such diode of 3000 um2 and 230 um with its anode at -0.4 V
+       and its cathode at 0.6 V draws 2.05 nA from the cathode source and nothing from the anode
+       source (ngspice operating point, tt, 125 C), and both sources carry it once the anode is
+       at 0 V. The polarity of the earlier placement was correct. Second, the power was
+       integrated as abs(V I) at every time step, which rectified the trapezoidal integration's
+       ringing on the stopped-clock windows.
+     - The pocket junctions are the PDK's diodes in a block of their own, outside the array
+       cell, with the areas and perimeters of the drawn pocket. Each pin's power is taken from its
+       average current, and the power deck integrates with the gear method.
    * - The first standby run could not give a wake time: no output moved in the first read
        after wake.
      - The latches keep their data until a read opens them, and the first word read after wake

@@ -102,11 +102,8 @@ def wake_time(time, clock, bits, wake_near, read, vdd, window):
 
 def energy(time, power, start, stop):
     """Integral of power over [start, stop] by the trapezoid rule on the simulator's own steps."""
-    if not time[0] <= start < stop <= time[-1]:
-        raise MeasureError(f"window {start:g} to {stop:g} s is outside the run")
-    inside = (time > start) & (time < stop)
-    grid = np.concatenate(([start], time[inside], [stop]))
-    values = np.interp(grid, time, power)
+    values = window(time, power, start, stop)
+    grid = window(time, time, start, stop)
     return float(np.sum((values[1:] + values[:-1]) * np.diff(grid) / 2))
 
 
@@ -161,3 +158,19 @@ def overlap_time(time, first, second):
     """Total time in which two boolean conduction waveforms are both true."""
     both = np.logical_and(first, second).astype(float)
     return float(np.sum((both[1:] + both[:-1]) / 2 * np.diff(time)))
+
+
+def window(time, value, start, stop):
+    """Samples of value over [start, stop], with both ends interpolated."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} s is outside the run")
+    inside = (time > start) & (time < stop)
+    return np.concatenate(([np.interp(start, time, value)], value[inside], [np.interp(stop, time, value)]))
+
+
+def rail_excursion(time, value, spans):
+    """Largest distance of value from the level that it should hold, over spans of
+    (start, stop, level); a signed level, so a wave on the wrong rail reads the rails' gap."""
+    if not spans:
+        raise MeasureError("no span to judge")
+    return max(float(np.abs(window(time, value, start, stop) - level).max()) for start, stop, level in spans)

@@ -48,22 +48,45 @@ def pin_power(waves, levels):
     return {name: -levels[name] * waves[f"i_{name}"] for name in levels}
 
 
+# the rails must be within this of their pins through the hold
+HOLD_MARGIN_V = 0.05
+# largest p-well kick off its rail that the array header and bias switch allow
+EXCURSION_LIMIT_V = 0.2
+# the p-well is judged on its new rail from half a cycle after the rise that moves bias
+BIAS_SETTLE = stimulus.PERIOD / 2
+
+
 def standby():
     program = stimulus.standby_program()
     time, waves = measure.read_wrdata(run_dir() / "standby.txt", ["pwa", "vdda", "clk"] + BITS)
     bits = [waves[name] for name in BITS]
-    vdd = supply()
-    vnb = float(os.environ["SIGNOFF_VNB"])
+    levels = pins()
+    vdd, vret, vnb = levels["vdd"], levels["vret"], levels["vnb"]
     print(f"errors = {measure.read_errors(time, waves['clk'], bits, program.reads, vdd, EDGE_WINDOW)}")
     wake_read = next(read for read in program.reads if read.cycle > program.marks["wake"])
     wake = measure.wake_time(time, waves["clk"], bits, stimulus.clock_rise(program.marks["wake"]),
                              wake_read, vdd, EDGE_WINDOW)
     print(f"wake_ns = {wake * 1e9:.2f}")
-    settled = time > stimulus.clock_rise(stimulus.RESET_CYCLES)
-    pwa = waves["pwa"][settled]
-    print(f"pwa_excursion_mv = {1e3 * max(pwa.max(), vnb - pwa.min(), 0.0):.1f}")
-    hold = (time > stimulus.clock_rise(program.marks["stop"] - 1)) & (time < stimulus.clock_rise(program.marks["stop"]))
-    print(f"vdda_hold_mv = {1e3 * waves['vdda'][hold].mean():.1f}")
+
+    # hold
+    hold = [stimulus.clock_rise(cycle) for cycle in program.marks["hold"]]
+    vdda_error = measure.rail_excursion(time, waves["vdda"], [(*hold, vret)])
+    pwa_error = measure.rail_excursion(time, waves["pwa"], [(*hold, vnb)])
+    print(f"vdda_hold_error_mv = {1e3 * vdda_error:.1f}")
+    print(f"pwa_hold_error_mv = {1e3 * pwa_error:.1f}")
+
+    # p-well against the rail it should be on
+    entry, leave = (stimulus.clock_rise(cycle) for cycle in program.marks["bias"])
+    spans = [(stimulus.clock_rise(stimulus.RESET_CYCLES), entry, 0.0),
+             (entry + BIAS_SETTLE, leave, vnb),
+             (leave + BIAS_SETTLE, time[-1], 0.0)]
+    excursion = measure.rail_excursion(time, waves["pwa"], spans)
+    print(f"pwa_excursion_mv = {1e3 * excursion:.1f}")
+
+    if max(vdda_error, pwa_error) > HOLD_MARGIN_V:
+        raise measure.MeasureError("standby was not entered: the array rail or the p-well is off its pin in the hold")
+    if excursion > EXCURSION_LIMIT_V:
+        raise measure.MeasureError("the p-well left its rail by more than the kick allowed")
 
 
 def energy():
@@ -135,11 +158,13 @@ def startup():
     bits = [waves[name] for name in BITS]
     errors = 0
 
-    for mark in ("first", "second"):
-        at = stimulus.clock_rise(program.marks[mark])
+    # rails after each reset; ready stays low while the clock is stopped
+    for mark in ("first", "second", "stopped", "third"):
+        at = stimulus.clock_rise(program.marks[mark]) + stimulus.PERIOD / 2
+        ready = measure.sample(time, waves["ready"], at) > vdd / 2
         checks = {"pwa": abs(measure.sample(time, waves["pwa"], at)) < RAIL_TOLERANCE_V,
                   "vdda": abs(measure.sample(time, waves["vdda"], at) - vdd) < RAIL_TOLERANCE_V,
-                  "ready": measure.sample(time, waves["ready"], at) > vdd / 2}
+                  "ready": not ready if mark == "stopped" else ready}
         for name, passed in checks.items():
             print(f"{mark}_{name}_ok = {int(passed)}")
             errors += 0 if passed else 1
@@ -164,7 +189,26 @@ def startup():
     print(f"errors = {errors}")
 
 
-BENCHES = {"startup": startup, "snm": snm, "rw": rw, "standby": standby, "energy": energy, "power": power}
+def same_address():
+    """Which data a read returns in the cycle that writes its own word; a record, not a row."""
+    program = stimulus.same_address_program()
+    time, waves = measure.read_wrdata(run_dir() / "same_address.txt", ["clk"] + BITS)
+    bits = [waves[name] for name in BITS]
+    vdd = supply()
+    same = next(read for read in program.reads if read.cycle == program.marks["same"])
+    others = [read for read in program.reads if read is not same]
+    capture = measure.nearest_edge(time, waves["clk"], vdd / 2, +1, same.capture(), EDGE_WINDOW)
+    word = measure.word_at(time, bits, capture, vdd)
+    written = program.memory[stimulus.SAME_ADDRESS_WORD]
+    mask = (1 << stimulus.BITS) - 1
+    print(f"same_word = {word}")
+    print(f"same_old_bits = {stimulus.BITS - bin((word ^ same.expected) & mask).count('1')}")
+    print(f"same_new_bits = {stimulus.BITS - bin((word ^ written) & mask).count('1')}")
+    print(f"errors = {measure.read_errors(time, waves['clk'], bits, others, vdd, EDGE_WINDOW)}")
+
+
+BENCHES = {"startup": startup, "snm": snm, "rw": rw, "standby": standby, "energy": energy, "power": power,
+           "same_address": same_address}
 
 if __name__ == "__main__":
     BENCHES[sys.argv[1]]()

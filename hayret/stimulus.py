@@ -179,6 +179,12 @@ def stored_word(word):
     return (0x9A5C * (word + 1) ^ (0x3C3C if word % 2 else 0xC3C3)) & 0xFFFF
 
 
+# sequencer steps at which bias moves: the sixth rise that samples sleep high, the second that
+# samples it low
+ENTRY_STEP_BIAS = 6
+WAKE_STEP_BIAS = 2
+
+
 def standby_program(hold_cycles=5):
     """Entry with an access in the cycle that samples sleep, a hold with clk stopped, wake, reads."""
     program = Program()
@@ -197,10 +203,14 @@ def standby_program(hold_cycles=5):
     program.access(write=(last, stored_word(last)), read=0, sleep=1)
     program.idle(8, sleep=1)
     program.marks["stop"] = program.idle(hold_cycles, clock=False, sleep=1)
+    program.marks["hold"] = (program.marks["stop"] - hold_cycles + 1, program.marks["stop"] + 1)
 
     program.idle(1, sleep=1)
     program.marks["wake"] = program.idle(1, sleep=0) + 1
     program.idle(5)
+
+    # cycles whose rise moves bias, counted in sequencer steps from the rises that sample sleep
+    program.marks["bias"] = (program.marks["sleep"] + ENTRY_STEP_BIAS, program.marks["wake"] + WAKE_STEP_BIAS - 1)
 
     # an all-on word first, so that its read moves the outputs whatever state the latches woke in
     for word in [first_after_wake] + [word for word in range(WORDS) if word != first_after_wake]:
@@ -262,4 +272,30 @@ def startup_program(ramp=1e-6):
     program.access(read=9)
     program.access(read=5)
     program.marks["second"] = program.idle(1)
+
+    # reset with the clock stopped after asleep, so bias and ret are high when it lands
+    program.idle(10, sleep=1)
+    program.idle(2, clock=False, sleep=1)
+    program.marks["stopped"] = program.idle(4, clock=False, sleep=0, rst_n=0)
+    program.idle(5, rst_n=1)
+    program.access(write=(12, 0x5AC3))
+    program.access(read=12)
+    program.access(read=9)
+    program.marks["third"] = program.idle(1)
+    return program
+
+
+SAME_ADDRESS_WORD = 6
+
+
+def same_address_program():
+    """A word read in the cycle that writes its inverse, then read again."""
+    program = Program()
+    for word in range(WORDS):
+        program.load(word, ALL_STACKS_ON if word == SAME_ADDRESS_WORD else stored_word(word))
+    reset(program)
+    program.access(read=SAME_ADDRESS_WORD)
+    program.marks["same"] = program.access(write=(SAME_ADDRESS_WORD, CHECKERBOARD), read=SAME_ADDRESS_WORD)
+    program.access(read=SAME_ADDRESS_WORD)
+    program.idle(1)
     return program

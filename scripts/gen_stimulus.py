@@ -7,7 +7,8 @@ from hayret import stimulus  # noqa: E402
 
 PROGRAMS = {"rw": stimulus.rw_program, "standby": stimulus.standby_program,
             "energy": stimulus.energy_program, "power": stimulus.power_program,
-            "startup": stimulus.startup_program}
+            "startup": stimulus.startup_program,
+            "same_address": stimulus.same_address_program}
 
 
 def main(out_dir):
