@@ -79,7 +79,11 @@ The read bitline precharge starts only after clk is high and a dummy read wordli
 a real one, has returned low, so precharge never fights a conducting read stack.
 
 A write and a read to different words may share a cycle. A read of the word written in the
-same cycle returns undefined data, and the host must forward its write data in that case.
+same cycle is not specified, and the host must forward its write data in that case. The cell is
+written while its read stack is evaluating, so the result depends on that race. In the one run
+made of it (same_address bench, tt, schematic, `make records`), word 6 held all ones and was
+read in the cycle that wrote the checkerboard word into it, and all 16 outputs gave the new data.
+It was not run at any other corner.
 
 An access may start only in a cycle that follows a clk rise at which ready was sampled high.
 The decoders are enabled by an internal signal that falls one cycle after ready, so an access

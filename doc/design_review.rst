@@ -125,10 +125,12 @@ they could show. The plan was then fixed. A second reading of the plan added the
        diode has a series resistance so small that, with its anode away from 0 V, its current
        is below the resolution of the solver, so it is lost or replaced by a rounding error.
      - minor
-     - The PDK's p-well to deep n-well and substrate to deep n-well diodes, anodes at the p-well
+     - The p-well to deep n-well and substrate to deep n-well junctions, anodes at the p-well
        and the substrate, with areas and perimeters of the drawn pocket, in a block of their own
-       outside the array cell.
-     - standby and power benches (the pocket block is in the whole circuit)
+       outside the array cell. The substrate junction is the PDK's diode, and the p-well junction
+       the PDK's card without its series resistance.
+     - pocket block testbench (against the PDK's card, and the current balance at -0.4 V),
+       standby and power benches
    * - S1
      - A read and a write to the same word in one cycle returns neither the old nor the new data.
      - minor

@@ -36,9 +36,16 @@ Each entry is a failure met while the design was built, with its cause and its f
        at 0 V. The polarity of the earlier placement was correct. Second, the power was
        integrated as abs(V I) at every time step, which rectified the trapezoidal integration's
        ringing on the stopped-clock windows.
-     - The pocket junctions are the PDK's diodes in a block of their own, outside the array
-       cell, with the areas and perimeters of the drawn pocket. Each pin's power is taken from its
-       average current, and the power deck integrates with the gear method.
+     - The pocket junctions are in a block of their own, outside the array cell, with the areas
+       and perimeters of the drawn pocket. The substrate junction is the PDK's diode. The p-well
+       junction uses the PDK's card with the series resistance left out, which gives the PDK's
+       current wherever the PDK's card is resolved and keeps the current balance elsewhere
+       (pocket block testbench). Each pin's power is taken from its average current, and the
+       power deck integrates with the gear method.
+   * - With the PDK's p-well diode in the pocket block, the power bench read 108.8 uW in
+       standby at tt 27 C, 99.99% of it on the vnb pin.
+     - The same lost resolution as above, now in the whole circuit.
+     - The p-well junction card without the series resistance, as above.
    * - The first standby run could not give a wake time: no output moved in the first read
        after wake.
      - The latches keep their data until a read opens them, and the first word read after wake

@@ -177,6 +177,14 @@ end
 if abs(v(pwa_b1)[length(time) - 1]) > 0.01
   let errors = errors + 1
 end
+
+* with bias held low the vnb switch must stay off through the whole ramp
+let lowest = vecmin(v(pwa_b1))
+echo "powerup_b1_pwa_min_v = $&lowest"
+if lowest < vnb / 2
+  let errors = errors + 1
+end
+
 if abs(v(pwa_b2)[length(time) - 1] - vnb) > 0.01
   let errors = errors + 1
 end
