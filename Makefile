@@ -1,13 +1,14 @@
 PYTHON ?= python3
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 export TMPDIR := /tmp
 
 GENERATED = cells/array.spice cells/hayret.spice benches/stim/rw.sp benches/stim/standby.sp \
             benches/stim/energy.sp benches/stim/power.sp benches/stim/startup.sp \
             benches/stim/same_address.sp
 
-.PHONY: all netlists sequencer test rw signoff blocks records clean
+.PHONY: all netlists sequencer layout plot test rw signoff blocks records clean
 
-all: netlists sequencer
+all: netlists sequencer layout
 
 netlists: $(GENERATED)
 
@@ -25,6 +26,17 @@ build/rtl/sequencer.v: rtl/sequencer.sv scripts/synth_sequencer.tcl
 
 build/rtl/sequencer.spice: build/rtl/sequencer.v scripts/netlist_sequencer.py
 	$(PYTHON) scripts/netlist_sequencer.py build/rtl/sequencer.v -o $@
+
+layout: build/gds/array.gds
+
+build/gds/array.gds: scripts/draw_array.py
+	$(LAYOUT_PYTHON) scripts/draw_array.py -o $@
+
+# lower left corner: two by two cells, the pocket's edge and the supply straps
+plot: doc/array_layout.png
+
+doc/array_layout.png: build/gds/array.gds scripts/plot_layout.py
+	$(LAYOUT_PYTHON) scripts/plot_layout.py $< -o $@ --window -3.8 -3.0 14.2 6.94 --width 1000
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -6,13 +6,6 @@ from pathlib import Path
 WORDS = 16
 BITS = 16
 
-# estimated wire loads of the array lines, placed at the top level while the schematic
-# array is simulated, from a 3.0 um by 2.2 um cell pitch
-WIRE_ESTIMATES = True
-WORDLINE_WIRE_F = 8e-15
-BITLINE_WIRE_F = 6e-15
-
-
 def bus(name, count=BITS):
     return " ".join(f"{name}{index}" for index in range(count))
 
@@ -29,17 +22,6 @@ def array_netlist():
                          f"vdda vss pwa bitcell")
     lines += ["", ".ends"]
     return "\n".join(lines) + "\n"
-
-
-def wire_estimates():
-    lines = ["", "* estimated wire loads"]
-    for row in range(WORDS):
-        lines.append(f"cwwl{row} wwl{row} vss {WORDLINE_WIRE_F:g}")
-        lines.append(f"crwl{row} rwl{row} vss {WORDLINE_WIRE_F:g}")
-    for column in range(BITS):
-        for line in ("wbl", "wblb", "rbl"):
-            lines.append(f"c{line}{column} {line}{column} vss {BITLINE_WIRE_F:g}")
-    return lines
 
 
 def top_netlist():
@@ -73,8 +55,6 @@ def top_netlist():
         lines.append(f"xrc{column} rbl{column} pre_n lat lat_n rdata{column} vddp vss read_column")
     for column in range(BITS):
         lines.append(f"xoi{column} rdata{column} iso_n q{column} vdd vss output_iso")
-    if WIRE_ESTIMATES:
-        lines += wire_estimates()
     lines += ["", ".ends"]
     return "\n".join(lines) + "\n"
 
