@@ -12,7 +12,7 @@ all: netlists sequencer layout
 
 netlists: $(GENERATED)
 
-cells/array.spice cells/hayret.spice: scripts/gen_netlists.py
+cells/array.spice cells/hayret.spice: scripts/gen_netlists.py cells/bitcell.spice
 	$(PYTHON) scripts/gen_netlists.py cells
 
 benches/stim/%.sp: scripts/gen_stimulus.py hayret/stimulus.py

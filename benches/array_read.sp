@@ -17,13 +17,13 @@ xarr wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 w
 + vdda vss pwa array
 
 * idle stacks of column 15
-.ic v(xarr.xr1c15.q)=0 v(xarr.xr1c15.qb)={vdd} v(xarr.xr2c15.q)=0 v(xarr.xr2c15.qb)={vdd}
-.ic v(xarr.xr3c15.q)=0 v(xarr.xr3c15.qb)={vdd} v(xarr.xr4c15.q)=0 v(xarr.xr4c15.qb)={vdd}
-.ic v(xarr.xr5c15.q)=0 v(xarr.xr5c15.qb)={vdd} v(xarr.xr6c15.q)=0 v(xarr.xr6c15.qb)={vdd}
-.ic v(xarr.xr7c15.q)=0 v(xarr.xr7c15.qb)={vdd} v(xarr.xr8c15.q)=0 v(xarr.xr8c15.qb)={vdd}
-.ic v(xarr.xr9c15.q)=0 v(xarr.xr9c15.qb)={vdd} v(xarr.xr10c15.q)=0 v(xarr.xr10c15.qb)={vdd}
-.ic v(xarr.xr11c15.q)=0 v(xarr.xr11c15.qb)={vdd} v(xarr.xr12c15.q)=0 v(xarr.xr12c15.qb)={vdd}
-.ic v(xarr.xr13c15.q)=0 v(xarr.xr13c15.qb)={vdd} v(xarr.xr14c15.q)=0 v(xarr.xr14c15.qb)={vdd}
+.ic v(xarr.xr1c15_q)=0 v(xarr.xr1c15_qb)={vdd} v(xarr.xr2c15_q)=0 v(xarr.xr2c15_qb)={vdd}
+.ic v(xarr.xr3c15_q)=0 v(xarr.xr3c15_qb)={vdd} v(xarr.xr4c15_q)=0 v(xarr.xr4c15_qb)={vdd}
+.ic v(xarr.xr5c15_q)=0 v(xarr.xr5c15_qb)={vdd} v(xarr.xr6c15_q)=0 v(xarr.xr6c15_qb)={vdd}
+.ic v(xarr.xr7c15_q)=0 v(xarr.xr7c15_qb)={vdd} v(xarr.xr8c15_q)=0 v(xarr.xr8c15_qb)={vdd}
+.ic v(xarr.xr9c15_q)=0 v(xarr.xr9c15_qb)={vdd} v(xarr.xr10c15_q)=0 v(xarr.xr10c15_qb)={vdd}
+.ic v(xarr.xr11c15_q)=0 v(xarr.xr11c15_qb)={vdd} v(xarr.xr12c15_q)=0 v(xarr.xr12c15_qb)={vdd}
+.ic v(xarr.xr13c15_q)=0 v(xarr.xr13c15_qb)={vdd} v(xarr.xr14c15_q)=0 v(xarr.xr14c15_qb)={vdd}
 
 * stimulus through kit buffers
 * word 0 is written with zeros, then word 15 with a one in column 15 alone

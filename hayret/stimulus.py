@@ -137,7 +137,7 @@ def stimulus_deck(program, name):
             level = "{vdd}" if (data >> bit) & 1 else 0
             other = 0 if (data >> bit) & 1 else "{vdd}"
             cell = f"xdut.xarr.xr{word}c{bit}"
-            lines.append(f".ic v({cell}.q)={level} v({cell}.qb)={other}")
+            lines.append(f".ic v({cell}_q)={level} v({cell}_qb)={other}")
     lines.append(f".param tstop={program.end():.6g}")
     return "\n".join(lines) + "\n"
 
