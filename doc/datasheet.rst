@@ -168,3 +168,46 @@ temperature. sf is compared with ss (both at 125 C) and fs with ff (both at -40 
 
 The read-bitline keeper is sized against the leakage of 15 idle read stacks at sf, and the
 write against the pull-up at fs.
+
+Layout
+------
+
+The array is one drawn 8T cell of 6.95 um by 3.37 um, stepped 16 by 16 without mirroring
+(`scripts/draw_array.py`, built by `make layout`). The two latch halves are the same drawing
+shifted by 3.95 um, so each 0.84/0.30 pull-up and pull-down sees the same diffusion, poly and
+contacts. The qb node returns to the first half's gate on a metal1 track of its own, so the
+two storage nodes carry different wiring loads (1.0 fF on q and 3.1 fF on qb, extracted). Each
+row carries vss, vdda, wwl, rwl and pwa on metal1, each column carries wbl, wblb and rbl on
+metal2, and every cell taps its own p-well and n-well strips. The deep n-well lies under the
+whole array inside an n-well ring on vdda, with a p+ substrate guard ring on vss around it. The
+supplies are strapped on metal2 at the left edge, where the wordline ports are labelled, and
+the bitline ports are labelled below the array.
+
+.. image:: array_layout.png
+   :alt: lower left corner of the drawn array, two by two cells, the pocket's edge and the straps
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - cell
+     - 6.95 um x 3.37 um (23.4 um2)
+   * - array of cells
+     - 111.2 um x 53.9 um
+   * - array with pocket, rings and straps
+     - 7015 um2
+   * - read bitline wire
+     - 11.3 fF
+   * - write bitlines (wbl, wblb)
+     - 10.8 fF, 11.5 fF
+   * - write and read wordline wire
+     - 32.9 fF, 35.5 fF
+   * - p-well to deep n-well junction
+     - 3989.4 um2, 3641.8 um
+   * - deep n-well to substrate junction
+     - 6443.4 um2, 340.4 um
+
+The capacitances are totals with coupling, from the capacitance-only extraction of the array
+configuration. Each row's write and read wordlines run on adjacent tracks and couple by about
+14 fF. The replica read column and the dummy read wordline are sized to these drawn loads.

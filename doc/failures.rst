@@ -71,3 +71,34 @@ Each entry is a failure met while the design was built, with its cause and its f
      - Both benches start their transient from initial conditions (uic). The preloaded words are
        initial conditions and the reset cycles settle every other node. rw at ff then ran in
        11 minutes with no errors.
+   * - The bias switch took 1.4 us to bring PWA within 50 mV of VNB at ss -40 C 1.62 V, and
+       about 30 us at sf -40 C 1.62 V, drawing 29 uA from VDD meanwhile (bias switch bench and a
+       long run of the block alone). The standby bench at ss -40 C still printed no errors.
+     - The level shifter was ratioed. Its pull-ups, driven only from VSS to VDD, fought latch
+       pull-downs that saw VDD - VNB on their gates, and with slow PMOS at low supply the
+       pull-downs won.
+     - Each pull-down stack has a series device driven by its own branch input, so the rising
+       side is never held down, and a long bleed device returns the node inside the stack to VNB
+       after each edge. The bias switch bench is a row at every corner and at each crossing of
+       -40 and 125 C with 1.62 and 1.98 V (5.13 ns worst, at ss 125 C 1.62 V).
+   * - During a 1 us VDD ramp with bias held low, PWA went to VNB and VNB drew 60 to 556 uA at
+       tt 27 C, ff -40 C and sf -40 C (the block alone).
+     - While VDD was too low for the level shifter, the interlock settled at random and could turn
+       on the VNB switch.
+     - A third series pfet in the VNB switch's interlock gate, driven by the inverted bias input,
+       keeps that switch off until the shifter works. The bias switch bench starts PWA at VNB and
+       checks that power-up brings it to VSS.
+   * - The whole circuit simulated with the drawn array stopped on its initial conditions.
+     - The extraction names a storage node xr3c5_q where the hierarchical schematic had xr3c5.q,
+       and the initial conditions live in the generated host programs, which sign-off does not
+       rename.
+     - The array netlist is typed out flat from the bitcell, so both views name the node
+       xr3c5_q.
+   * - Once the array was drawn, the replica read column (about 7 fF of wire) was lighter than a
+       drawn read bitline (11.3 fF), and the dummy read wordline (about 20 fF) lighter than a
+       drawn read wordline with its gates (35.5 fF of wire).
+     - Both were sized to the wire estimates of the schematic, 6 fF on a bitline and 8 fF on a
+       wordline.
+     - The replica's wire is a 2.3 um MIM square (about 12 fF) and the dummy wordline's a 4.8 um
+       square (about 50 fF), so the latches still open after the real columns evaluate and
+       precharge still waits for the real wordlines to fall.
