@@ -35,23 +35,34 @@ xrp ramp ramp_n vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0
 xrn ramp ramp_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * weak header bias
-* a fully on short hvt pfet gives a reference that follows vdd - vret closely
-* enough that the ramp time and the p-well kick both hold over the corners;
-* the weak header mirrors it 4:1 (12/4 in the nmos pair, 48/36 in the pmos pair)
+* two references share the weak gate diode, and the weak header mirrors it 4:3
+* a fully on short hvt pfet sets the first, mirrored 4:1 in the nmos pair
 xref bias ramp_n vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xbd bias bias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbk bias ramp_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 3x so the weak gate settles in about 1 ns
-xbm weak_gate bias vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* with xnr, the slowest wake is 16.8 ns (ss, -40 c, 1.62 v) and the largest
+* p-well kick 177 mv (fs, 125 c, 1.98 v), into the bias switch and pocket
+xbm weak_gate bias vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xwd weak_gate weak_gate vdd vdd sky130_fd_pr__pfet_01v8_hvt w=36 l=0.3 ad=10.44 as=10.44 pd=72.58 ps=72.58
 xwu weak_gate ramp vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* second reference
+* an nfet driven from vret plus a pfet threshold adds a share that falls with
+* temperature and rises less with vdd than the first
+* 0.42/4 here, with xfo at 4 um, left the wake at 23.8 ns (ss, -40 c, 1.62 v)
+xfb follower ramp_n vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xfo vss vret follower follower sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfk follower ramp_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 0.81 um with xbm at 19.5 um gave 18.1 ns and 179 mv at the same corners
+xnr weak_gate follower vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+
 * gap detector
-* a copy of the weak header seen from vdda: it conducts once vdd - vdda is below
-* the weak header overdrive, so the main header comes on only with about 0.1 v
-* left at every corner; its well is tied to vdda to match the weak header
+* a copy of the weak header seen from vdda, which conducts once vdd - vdda is
+* below the weak header overdrive, so the main header comes on with 0.19 v
+* (ss, -40 c, 1.62 v) to 0.37 v (fs, 125 c, 1.98 v) left
+* its well is tied to vdda to match the weak header
 xgd near weak_gate vdda vdda sky130_fd_pr__pfet_01v8_hvt w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* about a tenth of the reference current
+* about a tenth of the first reference current
 xgn near bias vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xgk near ramp_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -110,8 +121,7 @@ xnd diode switch_gate vret vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16
 xsu switch_gate hold_n switch_supply vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * headers
-* weak: 0.25 to 0.5 ma ramps 3.5 pf at up to 0.14 v/ns; l=0.3 holds the current
-* to within about 0.3 v of vdd
+* weak: l=0.3 holds the current to within about 0.3 v of vdd
 xhw vdda weak_gate vdd vdd sky130_fd_pr__pfet_01v8_hvt w=48 l=0.3 ad=13.92 as=13.92 pd=96.58 ps=96.58
 * main: about 20 ohm, so a 2 ma write drops under 3% of vdd at ss
 xhm vdda main_gate vdd vdd sky130_fd_pr__pfet_01v8_hvt w=240 l=0.15 ad=69.6 as=69.6 pd=480.58 ps=480.58

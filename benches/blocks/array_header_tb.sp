@@ -3,6 +3,8 @@ array header: power-up, write load, standby entry and wake
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include cells/array_header.spice
+.include cells/bias_switch.spice
+.include cells/pocket.spice
 .temp 27
 .param vsup=1.8
 .option gmin=1e-15 method=gear
@@ -21,11 +23,18 @@ rctl ctl ret 1k
 
 xdut ret vdda vdd vss vret array_header
 
+* bias switch holding pwa at vnb over entry and wake
+* it has a supply of its own, so i(vsupply) stays the header's current
+vbiassupply biasvdd 0 pwl(0 0 10n 0 1010n {vsup})
+vbias biassrc 0 pwl(0 0 1150n 0 1150.2n {vsup} 4300n {vsup} 4300.2n 0)
+rbias biassrc bias 1k
+xbias bias pwa biasvdd vss vnb bias_switch
+.ic v(pwa)=-0.4
+
 * array load
-* the 1 kohm to vnb stands in for the bias switch
+xpocket pwa vdda vss pocket
 carray vdda vss 2p
 cwell vdda pwa 1.5p
-rwell pwa vnb 1k
 iwrite vdda vss pwl(0 0
 + 1100n 0 1100.2n 2m 1102n 2m 1102.2n 0
 + 1120n 0 1120.2n 2m 1122n 2m 1122.2n 0
