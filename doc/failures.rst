@@ -102,3 +102,13 @@ Each entry is a failure met while the design was built, with its cause and its f
      - The replica's wire is a 2.3 um MIM square (about 12 fF) and the dummy wordline's a 4.8 um
        square (about 50 fF), so the latches still open after the real columns evaluate and
        precharge still waits for the real wordlines to fall.
+   * - The array header's wake took 26 ns at ss -40 C 1.62 V and 27 ns at sf -40 C 1.62 V, over
+       the 20 ns step before bias falls (array header block testbench run at those crossings).
+     - The weak header's only reference, a fully on hvt pfet, gave 3.5 times less current cold at
+       1.62 V than hot at 1.98 V, and the ramp had been held slow because the testbench loaded
+       the p-well with a 1 kohm stand-in for the bias switch, which showed about three times the
+       real kick.
+     - The testbenches load the p-well with the bias switch and the pocket junctions. A second
+       reference driven from VRET, whose share falls with temperature, feeds the weak header's
+       mirror, and the mirror was widened. The slowest wake is 16.8 ns (ss -40 C 1.62 V) and the
+       largest kick 177 mV (fs 125 C 1.98 V), both rows at every crossing.
