@@ -16,6 +16,10 @@ xdut clk we wa0 wa1 wa2 wa3 re ra0 ra1 ra2 ra3
 
 .include $ROOT/benches/host_load.sp
 
+* gear integration, because with the trapezoidal method and this step ngspice flipped
+* idle flip-flop latches in one step at sf -40 c 1.62 v
+.option method=gear
+
 * the step is bounded at 0.5 ns; edges are still resolved by the local error control
 * uic skips the operating point, which at ff fell into gmin stepping for over half an hour;
 * the preloaded words are initial conditions and reset settles everything else

@@ -17,6 +17,10 @@ xdut clk we wa0 wa1 wa2 wa3 re ra0 ra1 ra2 ra3
 
 .include $ROOT/benches/host_load.sp
 
+* gear integration, because with the trapezoidal method and a long step ngspice flipped
+* idle flip-flop latches in one step at sf -40 c 1.62 v
+.option method=gear
+
 .tran 20p {tstop} 0 1n
 
 .control

@@ -3,16 +3,20 @@ standby sequencer, mapped cells, reset release then standby entry and wake
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include build/rtl/sequencer.spice
 
+.param vdd=1.8
+.temp 27
+
 * supplies
-Vdd vdd 0 1.8
+Vdd vdd 0 {vdd}
 Vss vss 0 0
 
 * clk rises at 10 ns + k * 20 ns (edge k)
-Vclk clk 0 PULSE(0 1.8 10n 0.2n 0.2n 9.8n 20n)
+Vclk clk 0 PULSE(0 {vdd} 10n 0.2n 0.2n 9.8n 20n)
 
-* rst_n released after edge 3, sleep raised after edge 8 and dropped after edge 18
-Vrst rst_n 0 PWL(0 0 71.5n 0 71.7n 1.8)
-Vsleep sleep 0 PWL(0 0 171.5n 0 171.7n 1.8 371.5n 1.8 371.7n 0)
+* rst_n released after edge 3, sleep raised after edges 8 and 25 and dropped after edges 18 and 30
+Vrst rst_n 0 PWL(0 0 71.5n 0 71.7n {vdd})
+Vsleep sleep 0 PWL(0 0 171.5n 0 171.7n {vdd} 371.5n {vdd} 371.7n 0
++ 511.5n 0 511.7n {vdd} 611.5n {vdd} 611.7n 0)
 
 Xdut clk rst_n sleep ready access_en iso_n wl_clamp p_off p_dis bias ret asleep vdd vss sequencer
 
@@ -29,12 +33,19 @@ Casleep asleep 0 10f
 
 .control
 set num_threads=1
-tran 0.02n 530n
+* Keep the step cap at 20 ps. With trapezoidal steps of 500 ps at sf -40 C 1.62 V,
+* ngspice flips dfrtp master latches when D or rst_n moves while clk is high.
+tran 0.02n 710n 0 0.02n
 linearize
 let grid = 0.02n
 
-* expected step after edges 0 to 25
-compose steps values 3 3 3 3 3 3 0 0 0 1 2 3 4 5 6 7 8 8 8 6 5 4 3 0 0 0
+* levels scale with the supply
+let supply = v(vdd)[0]
+let low_limit = 0.1 * supply
+let high_limit = 0.9 * supply
+
+* expected step after edges 0 to 34, with a walk-back from step 5
+compose steps values 3 3 3 3 3 3 0 0 0 1 2 3 4 5 6 7 8 8 8 6 5 4 3 0 0 0 1 2 3 4 5 4 3 0 0
 
 let want_ready = steps eq 0
 let want_access_en = steps lt 2
@@ -55,7 +66,7 @@ foreach out ready access_en iso_n wl_clamp p_off p_dis bias ret asleep
 
   * reset value before the first edge
   let level = wave[floor(9.5n / grid)]
-  if level gt 0.18
+  if level gt low_limit
     let errors = errors + 1
     echo "fail: $out not low in reset"
   end
@@ -66,12 +77,12 @@ foreach out ready access_en iso_n wl_clamp p_off p_dis bias ret asleep
     let early = wave[floor((13n + 20n * k) / grid)]
     let late = wave[floor((29.5n + 20n * k) / grid)]
     if want[k] eq 1
-      if (early lt 1.62) or (late lt 1.62)
+      if (early lt high_limit) or (late lt high_limit)
         let errors = errors + 1
         echo "fail: $out not high after edge $&k"
       end
     else
-      if (early gt 0.18) or (late gt 0.18)
+      if (early gt low_limit) or (late gt low_limit)
         let errors = errors + 1
         echo "fail: $out not low after edge $&k"
       end
@@ -80,7 +91,7 @@ foreach out ready access_en iso_n wl_clamp p_off p_dis bias ret asleep
   end
 
   * no extra transitions between the samples
-  let high = wave gt 0.9
+  let high = wave gt 0.5 * supply
   let points = length(high)
   let seen = mean(abs(high[1,points - 1] - high[0,points - 2])) * (points - 1)
   let expected = want[0] + mean(abs(want[1,cycles - 1] - want[0,cycles - 2])) * (cycles - 1)
