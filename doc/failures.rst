@@ -112,3 +112,22 @@ Each entry is a failure met while the design was built, with its cause and its f
        reference driven from VRET, whose share falls with temperature, feeds the weak header's
        mirror, and the mirror was widened. The slowest wake is 16.8 ns (ss -40 C 1.62 V) and the
        largest kick 177 mV (fs 125 C 1.98 V), both rows at every crossing.
+   * - In the whole circuit at sf -40 C 1.62 V the first read after reset returned 0x0000 for
+       0x5555 (rw bench). ready, access_en, wl_clamp and bias had risen together about 1 ns
+       after rst_n was released, with no clk edge, so the p-well went to VNB and the periphery
+       rail collapsed during the reset's settle cycles.
+     - A numerical event, not the circuit. With the trapezoidal method and a 0.5 ns step limit,
+       ngspice moved 7 of the 11 idle reset flip-flops of the sequencer to their other state in
+       one time step while every input was at rest. The sequencer alone does the same under
+       those settings, and not with gear integration or a 50 ps step limit.
+     - Every whole-circuit deck integrates with the gear method. The sequencer's testbench caps
+       its step at 20 ps and takes its limits from its supply, because its fixed 1.62 V level
+       had failed correct outputs at a 1.62 V supply. It passes at every process at -40 and
+       125 C, 1.62 and 1.98 V.
+   * - The standby bench at ss -40 C 1.62 V failed its hold check (the array rail off VRET in
+       the hold) although every word read back and the wake took 112 ns.
+     - The array rail settles at VRET 86 to 88 ns after ret rises at ss and 1.62 V (array header
+       row), and the judged hold began 60 ns after ret rose. VDDA was still at 1.16 V there and
+       reached 0.600 V at 430 ns.
+     - The clock stays stopped for eight cycles, and the last five are judged, which begin 120 ns
+       after ret rises.

@@ -185,7 +185,13 @@ ENTRY_STEP_BIAS = 6
 WAKE_STEP_BIAS = 2
 
 
-def standby_program(hold_cycles=5):
+# the array rail settles at VRET up to 90 ns after ret rises (ss, 1.62 V), so only the last
+# cycles of the stopped-clock hold are judged
+HOLD_CYCLES = 8
+JUDGED_HOLD_CYCLES = 5
+
+
+def standby_program(hold_cycles=HOLD_CYCLES):
     """Entry with an access in the cycle that samples sleep, a hold with clk stopped, wake, reads."""
     program = Program()
     written = [0, 5, 10]
@@ -203,7 +209,7 @@ def standby_program(hold_cycles=5):
     program.access(write=(last, stored_word(last)), read=0, sleep=1)
     program.idle(8, sleep=1)
     program.marks["stop"] = program.idle(hold_cycles, clock=False, sleep=1)
-    program.marks["hold"] = (program.marks["stop"] - hold_cycles + 1, program.marks["stop"] + 1)
+    program.marks["hold"] = (program.marks["stop"] - JUDGED_HOLD_CYCLES + 1, program.marks["stop"] + 1)
 
     program.idle(1, sleep=1)
     program.marks["wake"] = program.idle(1, sleep=0) + 1
