@@ -126,6 +126,11 @@ the sequencer walks back from the step it has reached.
      - asleep high
      -
 
+asleep rises one cycle after the array rail starts to fall, not once it has settled. The rail
+reaches VRET 50 ns after ret rises at tt 27 C 1.8 V and up to 88 ns after it at ss 1.62 V (array
+header row bench, schematic), and the cells hold their data throughout. The p-well reaches VNB
+within 6 ns of bias rising at every corner.
+
 Reset sets every switch control to its active state at once. The interlocks inside the bias
 switch, the array header and the periphery header turn that into an orderly return with dead
 time in each pair. ready rises on the third clk rise after rst_n is released.

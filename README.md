@@ -31,73 +31,125 @@ timing and standby sequence are described in [the datasheet](doc/datasheet.rst).
 
 ## Results
 
-Every figure below comes from the transistor schematic (no layout is drawn yet) with junction
-areas and estimated wire loads, simulated in ngspice by `signoff sim` at the corner named. A
-row's limit is the specification's.
+The array is drawn (`scripts/draw_array.py`) and extracted with its wiring capacitance, and
+every whole-circuit bench simulates that extracted array with the other blocks as transistor
+schematics. The figures at the locked corners come from the whole `signoff run` of
+`signoff/hayret.toml` made by `.ci/run` in a clean clone on 2026-12-25 (SIGNOFF OPEN, with only
+the rows of `signoff/pending` open), whose table is left in `build/signoff/hayret/`. sign-off
+labels these rows "met on the schematic" because the blocks other than the array have no
+layout, while the array in every run is the extracted one. A row's limit is the specification's.
 
 | row | figure | limit | result | run |
 |---|---|---|---|---|
-| function_typical | rw.errors | 0 bits | 0 | rw, tt, schematic |
-| checkerboard | rw.errors | 0 bits at every corner, extracted | 0 at tt, ss, ff, sf and fs | rw, schematic |
-| read_access | rw.access_ns | 5 ns at ss 1.62 V, extracted | 2.11 ns at ss (tt 1.37, ff 0.92, sf 1.22, fs 1.75) | rw, schematic |
-| startup | startup.errors | 0 checks | 0 at every corner | startup, schematic |
-| standby_retention | standby.errors | 0 bits | 0 at every corner | standby, schematic |
-| wake_to_read | standby.wake_ns | 200 ns | 111 to 112 ns at every corner | standby, schematic |
-| standby_power | power.standby_pct | 20% at tt, 27 and 125 C | 14.9% at 27 C, 13.6% at 125 C | power, schematic |
-| read_energy | energy.read_pj | 4 pJ | 2.73 pJ (checkerboard words; all-on words 2.32 pJ) | energy, tt, schematic |
-| retention_snm | snm.hold_mv | 50 mV, mean minus 3 sigma, 125 C | 230 mV at tt | snm, schematic, 30 mismatch samples |
+| function_typical | rw.errors | 0 bits | 0 | rw, tt |
+| checkerboard | rw.errors | 0 bits at every corner, extracted | 0 at tt, ss, ff, sf and fs | rw |
+| read_access | rw.access_ns | 5 ns at ss 1.62 V, extracted | 2.274 ns at ss (tt 1.468, ff 1.008, sf 1.274, fs 1.860) | rw |
+| startup | startup.errors | 0 checks | 0 at every corner | startup |
+| standby_retention | standby.errors | 0 bits | 0 at every corner | standby |
+| wake_to_read | standby.wake_ns | 200 ns | 110.9 to 112.2 ns | standby |
+| standby_power | power.standby_pct | 20% at tt, 27 and 125 C | 16.47% at 27 C, 14.02% at 125 C | power, tt |
+| read_energy | energy.read_pj | 4 pJ | 3.027 pJ (checkerboard words; all-on words 2.758 pJ) | energy, tt |
+| retention_snm | snm.hold_mv | 50 mV, mean minus 3 sigma, 125 C | 178.5 mV at fs, worst of the five corners | snm, 30 mismatch samples, schematic bitcell |
+| bias_entry, bias_wake | bias_switch.entry_ns, wake_ns | 10 ns | 5.875 and 5.067 ns at ss 125 C 1.62 V, worst of 20 conditions | bias_switch, schematic |
+| bias_overlap, bias_errors | bias_switch.overlap_ns, errors | 0 | 0 | bias_switch, schematic |
+| header_wake, header_entry | array_header.wake_ns, entry_ns | 20 ns, 100 ns | 16.84 ns at ss -40 C 1.62 V, 88.2 ns at ss 125 C 1.62 V | array_header, schematic |
+| header_wake_kick, header_entry_kick | array_header.pwa_wake_mv, pwa_entry_mv | 200 mV | 177.1 mV at fs 125 C 1.98 V, 61.3 mV at fs -40 C 1.98 V | array_header, schematic |
+| header_droop, header_powerup, header_overlap, header_errors | array_header | 5%, 50 mV, 0 ns, 0 | 2.86%, 0.001 mV, 0, 0 | array_header, schematic |
 
-The rw and standby figures at ff come from single `signoff sim` runs made after those benches
-were changed to start from initial conditions (see `doc/failures.rst`). The other figures come
-from the last whole `signoff run`.
+The same-address read and the power run at gmin 1e-16 are records, made by `make records`
+(`benches/records/records.toml`) at tt on the schematic array with estimated wire loads. The
+power bench gave 14.98% at 27 C and 13.81% at 125 C at gmin 1e-15, and 14.86% and 13.91% at
+gmin 1e-16, so the lower gmin moves standby_pct by at most 0.12 of a point.
 
-Idle power with the clock stopped at tt is 84.9 nW at 27 C and 8.63 uW at 125 C (power bench).
-The peak p-well excursion over standby entry and wake is 27 to 37 mV at tt, ss, sf and fs
-(standby bench).
-The p-well and deep n-well junctions of the array are linear capacitance estimates in these
-runs, so their leakage is not in the standby figure (see `signoff/pending`).
+The array configuration (`signoff/array.toml`, kind analog) passes DRC in KLayout and Magic,
+matches the array's schematic in LVS (2048 devices) and meets its own row on the extracted array
+(`signoff run signoff/array.toml`, SIGNOFF PASS):
 
-The figures at every corner are those of the last `signoff run`, whose table is left in
-`build/signoff/hayret/`. The rows not met yet, and the parts not built yet, are listed in
-`signoff/pending` with their reasons.
+| row | figure | limit | tt | ss | ff |
+|---|---|---|---|---|---|
+| read_path | array_read.read_ns | 1.5 ns | 0.781 | 1.196 | 0.562 |
+
+Its planted layout fault, a read bitline via left out of the cell, is caught by LVS.
+
+### Crossings
+
+Each block's shortest bench was run once, outside CI, at the crossings of process, temperature
+and supply that the locked corners do not reach. The bias switch and the array header now
+carry these crossings as rows of their own (`at = {temp = [-40, 125], vdd = [1.62, 1.98]}` at
+every corner). The other runs were made by hand with `signoff sim ... --corner P --at temp=T
+--at vdd=V`, or with the block testbench edited for that corner.
+
+| block | bench | ss -40 C 1.62 V | ff 125 C 1.62 V | fs 125 C 1.62 V | sf -40 C 1.62 V | sf -40 C 1.98 V |
+|---|---|---|---|---|---|---|
+| bias switch | bias_switch, entry / wake ns | 4.70 / 4.07 | 4.32 / 3.71 | 5.58 / 4.77 | 3.87 / 3.44 | 2.61 / 2.30 |
+| array header | array_header, wake ns / wake kick mV | 16.84 / 48.9 | 8.93 / 105.5 | 11.05 / 123.6 | 14.06 / 41.5 | 8.07 / 77.8 |
+| bitcell | snm at VRET, mean - 3 sigma of 30 samples, mV | 121.8 | 229.9 | 178.5 | 74.4 | (no VDD in the bench) |
+| sequencer | sequencer testbench, errors | 0 | 0 | 0 | 0 | 0 |
+| whole circuit | rw, errors / read access ns, extracted array | 0 / 2.37 | 0 / 1.437 | 0 / 1.871 | 0 / 1.846 | 0 / 1.205 |
+| whole circuit | standby, errors / wake ns, extracted array | 0 / 112.3 (see below) | | | | |
+
+The standby run at ss -40 C 1.62 V read every word back and woke in 112.3 ns, with PWA at VNB
+through the hold, but failed the hold check, because its judged hold began before the array rail
+had settled. The hold was lengthened as `doc/failures.rst` describes, and the bench was not run
+again at that crossing. A startup run at sf -40 C 1.62 V was stopped before it ended, to leave
+memory for the CI run, so the startup bench has not run at any crossing.
+
+The bias switch failed at first (1.4 us entry at ss -40 C 1.62 V and about 30 us at sf -40 C
+1.62 V), the array header's wake missed its 20 ns step at ss and sf -40 C 1.62 V, and the
+whole circuit misread its first word at sf -40 C 1.62 V through a numerical event in the
+trapezoidal integration. The figures above are those after the repairs described in
+`doc/failures.rst`. The bias switch and array header figures are from their rows in the CI run
+above (schematic), the snm and sequencer figures from hand runs on the schematic, and the rw
+and standby figures from hand runs on the extracted array with gear integration.
 
 ## Setting up and running
 
-The project needs the SKY130 PDK in `$PDK_ROOT`, ngspice, Yosys (with `read_slang`), Python 3
-with the packages in `requirements.txt`, and `signoff`, the sign-off command that judges every
-row of the specification. Only a `signoff run` whose last line is SIGNOFF PASS is signed off.
+The project needs the SKY130 PDK in `$PDK_ROOT`, ngspice, Yosys (with `read_slang`), Magic,
+Netgen, KLayout, Python 3 with the packages in `requirements.txt`, and `signoff`, the sign-off
+command that judges every row of the specification. Only a `signoff run` whose last line is
+SIGNOFF PASS is signed off.
 
 | command | what it does |
 |---|---|
-| `make rw` | builds the netlists and runs the whole circuit writing and reading checkerboard words at tt |
+| `make` | types out the netlists and host programs, maps the sequencer and draws the array (`build/gds/array.gds`) |
+| `make rw` | builds everything and runs the whole circuit writing and reading checkerboard words at tt |
 | `make test` | runs the tests of the measurement code |
+| `make blocks` | runs the block testbenches in `benches/blocks/` at tt |
+| `make records` | runs the same-address read and the power bench at gmin 1e-16 at tt |
+| `make plot` | draws `doc/array_layout.png` from the array's GDS |
 | `make signoff` | runs every bench at every corner and judges each row |
+| `signoff run signoff/array.toml` | DRC, LVS and extraction of the drawn array, its read row and its layout fault |
 | `bash .ci/run` | installs what is missing, builds, tests and runs `signoff run` on each configuration |
 
 ## Layout of the project
 
 | folder | contents |
 |---|---|
-| `cells/` | one block a file, hand-written SPICE subcircuits; `array.spice` and `hayret.spice` are typed out by `scripts/gen_netlists.py` |
+| `cells/` | one block a file, hand-written SPICE subcircuits; `array.spice` (flat, from `bitcell.spice`) and `hayret.spice` are typed out by `scripts/gen_netlists.py` |
+| `scripts/` | netlist and host-program generators, the array's drawing script (`draw_array.py`, klayout.db) and its plot |
 | `rtl/` | the standby sequencer in SystemVerilog, mapped to the PDK's standard cells by `scripts/synth_sequencer.tcl` and `scripts/netlist_sequencer.py` |
 | `benches/` | ngspice decks; `benches/stim/` holds the host programs typed out by `scripts/gen_stimulus.py` from `hayret/stimulus.py`; `benches/blocks/` holds block testbenches run by `make blocks` |
 | `hayret/` | host programs and the measurement code that turns waveforms into figures |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations of the whole circuit and of the drawn array, the locked limits and the pending list |
 | `tests/` | tests of the measurement code and the planted faults |
 | `doc/` | datasheet, design review and design failures |
 
 ## CPU time of the benches
 
-One ngspice run, with one thread, measured on this machine with four to seven other runs going at
-once, after the maximum step was raised to 0.5 ns. About four minutes of each whole-circuit run is the expansion of the netlist
-before the analysis starts.
+The whole `.ci/run` took 83 minutes on 8 cores (452 CPU-minutes) in the run above, over the
+50 minutes it should stay under. Most of it is the 18 whole-circuit runs, six at once because
+each holds about 3.1 GB. They became about twice as long once the array was extracted and the
+whole-circuit decks moved to gear integration, which the sequencer's flip-flops needed at sf
+-40 C 1.62 V. About four minutes of each is the expansion of the netlist.
 
-| bench | runs at tt | wall time |
+| bench | runs | wall time of one run, six at once |
 |---|---|---|
-| rw | 1 | 8 to 11 min |
-| standby | 1 | 15 to 20 min |
-| startup | 1 | 8 min |
-| power | 2 (27 and 125 C) | 15 min |
-| energy | 1 | 12.5 min (before the step change) |
-| snm | 30 mismatch samples | 2.4 s |
-| skew | 1 | under 1 s |
+| rw | 5 corners | 13 to 17 min |
+| startup | 5 corners | 26 to 37 min |
+| standby | 5 corners | 31 to 41 min |
+| power | 2 (27 and 125 C) | 18 to 21 min |
+| energy | 1 | 15 min |
+| bias_switch | 5 corners x 4 crossings | 1 s |
+| array_header | 5 corners x 4 crossings | 26 to 30 s |
+| snm | 5 corners x 30 mismatch samples | under 1 s |
+| array configuration (DRC, LVS, extraction, array_read at 3 corners, fault) | 1 | 2.5 min |
