@@ -138,9 +138,10 @@ SIGNOFF PASS is signed off.
 
 The whole `.ci/run` took 83 minutes on 8 cores (452 CPU-minutes) in the run above, over the
 50 minutes it should stay under. Most of it is the 18 whole-circuit runs, six at once because
-each holds about 3.1 GB. They became about twice as long once the array was extracted and the
+each holds about 3.1 GB. They became about twice as long after the array was extracted and the
 whole-circuit decks moved to gear integration, which the sequencer's flip-flops needed at sf
--40 C 1.62 V. About four minutes of each is the expansion of the netlist.
+-40 C 1.62 V. The two changes were not timed apart. About four minutes of each run is the
+expansion of the netlist.
 
 | bench | runs | wall time of one run, six at once |
 |---|---|---|
@@ -152,4 +153,4 @@ whole-circuit decks moved to gear integration, which the sequencer's flip-flops 
 | bias_switch | 5 corners x 4 crossings | 1 s |
 | array_header | 5 corners x 4 crossings | 26 to 30 s |
 | snm | 5 corners x 30 mismatch samples | under 1 s |
-| array configuration (DRC, LVS, extraction, array_read at 3 corners, fault) | 1 | 2.5 min |
+| array configuration (DRC, LVS, extraction, array_read at 3 corners, fault) | 1 | about 3 min |
