@@ -80,7 +80,7 @@ Each entry is a failure met while the design was built, with its cause and its f
      - Each pull-down stack has a series device driven by its own branch input, so the rising
        side is never held down, and a long bleed device returns the node inside the stack to VNB
        after each edge. The bias switch bench is a row at every corner and at each crossing of
-       -40 and 125 C with 1.62 and 1.98 V (5.13 ns worst, at ss 125 C 1.62 V).
+       -40 and 125 C with 1.62 and 1.98 V (5.875 ns worst, at ss 125 C 1.62 V, in the CI run).
    * - During a 1 us VDD ramp with bias held low, PWA went to VNB and VNB drew 60 to 556 uA at
        tt 27 C, ff -40 C and sf -40 C (the block alone).
      - While VDD was too low for the level shifter, the interlock settled at random and could turn
