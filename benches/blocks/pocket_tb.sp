@@ -8,7 +8,8 @@ pocket testbench: own p-well junction card against the pdk's, and the current at
 * the pdk's card is right with its anode at 0 v, so the two are compared there
 vpdk_a pdk_a 0 0
 vpdk_c pdk_c 0 0.6
-xpdk pdk_a pdk_c sky130_fd_pr__model__parasitic__diode_pw2dn area=3000 perim=230
+* same area and perimeter as the pocket's p-well junction; a mismatch shows as a ratio off 1
+xpdk pdk_a pdk_c sky130_fd_pr__model__parasitic__diode_pw2dn area=3989.4 perim=3641.8
 vown_a own_a 0 0
 vown_c own_c 0 0.6
 xown own_a own_c 0 pocket
