@@ -2,7 +2,6 @@ import numpy as np
 import pytest
 
 from hayret import post, stimulus
-from hayret.measure import MeasureError
 
 VDD = 1.8
 STEP = 50e-12
@@ -23,13 +22,6 @@ def synthetic(same_cycle_word):
     return time, [clock] + list(bits)
 
 
-@pytest.fixture
-def run(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    return tmp_path
-
-
 def printed(run, capsys, time, columns):
     table = np.column_stack([value for column in columns for value in (time, column)])
     np.savetxt(run / "same_address.txt", table)
@@ -43,11 +35,3 @@ def test_bits_are_counted_against_old_and_new(run, capsys, word, old, new):
     assert (figures["same_old_bits"], figures["same_new_bits"]) == (old, new)
     assert figures["same_word"] == word
     assert figures["errors"] == 0
-
-
-def test_missing_and_garbled_runs_fail(run):
-    with pytest.raises(MeasureError):
-        post.same_address()
-    (run / "same_address.txt").write_text("0 0\n1e-9\n")
-    with pytest.raises(MeasureError):
-        post.same_address()

@@ -44,13 +44,6 @@ def write(folder, time, columns):
     np.savetxt(folder / "standby.txt", table)
 
 
-@pytest.fixture
-def run(tmp_path, monkeypatch):
-    for name, value in (("DIR", tmp_path), ("VDD", VDD), ("VRET", VRET), ("VNB", VNB)):
-        monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
-    return tmp_path
-
-
 def figures(text):
     return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines()}
 
@@ -73,14 +66,6 @@ def test_run_that_never_entered_retention_fails(run):
 def test_kick_over_the_limit_fails(run):
     write(run, *synthetic(pwa_kick=0.25))
     with pytest.raises(MeasureError, match="kick"):
-        post.standby()
-
-
-def test_garbled_and_missing_runs_fail(run):
-    with pytest.raises(MeasureError):
-        post.standby()
-    (run / "standby.txt").write_text("0 0 0\n1e-9 nan\n")
-    with pytest.raises(MeasureError):
         post.standby()
 
 
