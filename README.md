@@ -83,6 +83,8 @@ every corner). The other runs were made by hand with `signoff sim ... --corner P
 |---|---|---|---|---|---|---|
 | bias switch | bias_switch, entry / wake ns | 4.70 / 4.07 | 4.32 / 3.71 | 5.58 / 4.77 | 3.87 / 3.44 | 2.61 / 2.30 |
 | array header | array_header, wake ns / wake kick mV | 16.84 / 48.9 | 8.93 / 105.5 | 11.05 / 123.6 | 14.06 / 41.5 | 8.07 / 77.8 |
+| array, extracted | array_read, read_ns | 1.216 | 0.770 | 1.024 | 0.947 | 0.648 |
+| pocket | pocket testbench, errors (own card against the PDK's, current balance) | 0 | 0 | 0 | 0 | (no VDD in the bench) |
 | bitcell | snm at VRET, mean - 3 sigma of 30 samples, mV | 121.8 | 229.9 | 178.5 | 74.4 | (no VDD in the bench) |
 | sequencer | sequencer testbench, errors | 0 | 0 | 0 | 0 | 0 |
 | whole circuit | rw, errors / read access ns, extracted array | 0 / 2.37 | 0 / 1.437 | 0 / 1.871 | 0 / 1.846 | 0 / 1.205 |
@@ -99,7 +101,9 @@ The bias switch failed at first (1.4 us entry at ss -40 C 1.62 V and about 30 us
 whole circuit misread its first word at sf -40 C 1.62 V through a numerical event in the
 trapezoidal integration. The figures above are those after the repairs described in
 `doc/failures.rst`. The bias switch and array header figures are from their rows in the CI run
-above (schematic), the snm and sequencer figures from hand runs on the schematic, and the rw
+above (schematic), the array figures from `signoff sim` of its configuration with sf and fs
+corners added in a scratch copy, the snm, sequencer and pocket figures from hand runs on the
+schematic, and the rw
 and standby figures from hand runs on the extracted array with gear integration.
 
 ## Setting up and running
