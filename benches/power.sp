@@ -24,7 +24,15 @@ xdut clk we wa0 wa1 wa2 wa3 re ra0 ra1 ra2 ra3
 * than the leakage being measured
 .option method=gear
 
-.tran 20p {tstop} 0 1n
+* klu solves the matrix in a third of the time of the default solver; its pivot threshold is
+* raised to 0.1 because at the default 1e-3 it failed the first time point of the rw deck
+.option klu pivrel=0.1
+
+* the windows are at rest with the clock stopped, so the step may reach 5 ns
+* (standby_pct 16.49% at tt 27 c, against 16.47% at 1 ns)
+* uic skips the operating point, which took over five minutes at tt;
+* the preloaded words are initial conditions and reset settles everything else
+.tran 20p {tstop} 0 5n uic
 
 .control
 set num_threads=1

@@ -131,3 +131,15 @@ Each entry is a failure met while the design was built, with its cause and its f
        reached 0.600 V at 430 ns.
      - The clock stays stopped for eight cycles, and the last five are judged, which begin 120 ns
        after ret rises.
+   * - The whole ``.ci/run`` took 83 minutes on 8 cores (452 CPU-minutes), over the 50 minutes
+       it must stay under.
+     - The rw deck at tt with the schematic array, run alone, took 500 s, of which ngspice's
+       default sparse solver spent 179 s factoring and 56 s solving the 22,684 equations, and
+       device evaluation 228 s. The extracted array adds capacitors but no equations and took
+       about as many time points (2,303 against 2,309). Six runs at once slowed each by about 1.8 times, because they share
+       memory bandwidth. The power deck also spent over five minutes in its operating point.
+     - The whole-circuit decks use KLU with a pivot threshold of 0.1, since at 1e-3 it failed the
+       first time point. The rw deck at tt on the extracted array then took 272 s with the same
+       time points, and its waveforms moved by at most 1.1 mV. The power deck starts from its
+       initial conditions as the others do and steps up to 5 ns in its stopped-clock windows
+       (standby_pct 16.28% at tt 27 C, against 16.47% from an operating point).

@@ -88,13 +88,16 @@ every corner). The other runs were made by hand with `signoff sim ... --corner P
 | bitcell | snm at VRET, mean - 3 sigma of 30 samples, mV | 121.8 | 229.9 | 178.5 | 74.4 | (no VDD in the bench) |
 | sequencer | sequencer testbench, errors | 0 | 0 | 0 | 0 | 0 |
 | whole circuit | rw, errors / read access ns, extracted array | 0 / 2.37 | 0 / 1.437 | 0 / 1.871 | 0 / 1.846 | 0 / 1.205 |
-| whole circuit | standby, errors / wake ns, extracted array | 0 / 112.3 (see below) | | | | |
+| whole circuit | standby, errors / wake ns, extracted array | 0 / 112.28 | | | | |
+| whole circuit | startup, errors, extracted array | | | | 0 | |
 
-The standby run at ss -40 C 1.62 V read every word back and woke in 112.3 ns, with PWA at VNB
-through the hold, but failed the hold check, because its judged hold began before the array rail
-had settled. The hold was lengthened as `doc/failures.rst` describes, and the bench was not run
-again at that crossing. A startup run at sf -40 C 1.62 V was stopped before it ended, to leave
-memory for the CI run, so the startup bench has not run at any crossing.
+The standby bench at ss -40 C 1.62 V first failed its hold check, because its judged hold
+began before the array rail had settled. After the hold was lengthened, as `doc/failures.rst`
+describes, it read every word back, woke in 112.28 ns and held VDDA within 0.3 mV of VRET and
+PWA at VNB through the judged hold. The startup bench ran at sf -40 C 1.62 V, the crossing at
+which the rw bench had misread under trapezoidal integration, with 0 errors. Both runs used
+the decks with KLU described under CPU time. The empty cells of the whole-circuit rows were not
+run.
 
 The bias switch failed at first (1.4 us entry at ss -40 C 1.62 V and about 30 us at sf -40 C
 1.62 V), the array header's wake missed its 20 ns step at ss and sf -40 C 1.62 V, and the
