@@ -34,8 +34,9 @@ timing and standby sequence are described in [the datasheet](doc/datasheet.rst).
 The array is drawn (`scripts/draw_array.py`) and extracted with its wiring capacitance, and
 every whole-circuit bench simulates that extracted array with the other blocks as transistor
 schematics. The figures at the locked corners come from the whole `signoff run` of
-`signoff/hayret.toml` made by `.ci/run` in a clean clone on 2026-12-25 (SIGNOFF OPEN, with only
-the rows of `signoff/pending` open), whose table is left in `build/signoff/hayret/`. sign-off
+`signoff/hayret.toml` made by `.ci/run` in a clean clone of commit 34b7a3c on 2026-12-25
+(SIGNOFF OPEN, with only the rows of `signoff/pending` open), whose table is left in
+`build/signoff/hayret/`. sign-off
 labels these rows "met on the schematic" because the blocks other than the array have no
 layout, while the array in every run is the extracted one. A row's limit is the specification's.
 
@@ -46,9 +47,9 @@ layout, while the array in every run is the extracted one. A row's limit is the 
 | read_access | rw.access_ns | 5 ns at ss 1.62 V, extracted | 2.274 ns at ss (tt 1.468, ff 1.008, sf 1.274, fs 1.860) | rw |
 | startup | startup.errors | 0 checks | 0 at every corner | startup |
 | standby_retention | standby.errors | 0 bits | 0 at every corner | standby |
-| wake_to_read | standby.wake_ns | 200 ns | 110.9 to 112.2 ns | standby |
-| standby_power | power.standby_pct | 20% at tt, 27 and 125 C | 16.47% at 27 C, 14.02% at 125 C | power, tt |
-| read_energy | energy.read_pj | 4 pJ | 3.027 pJ (checkerboard words; all-on words 2.758 pJ) | energy, tt |
+| wake_to_read | standby.wake_ns | 200 ns | 110.9 to 112.2 ns (112.2 ns at ss) | standby |
+| standby_power | power.standby_pct | 20% at tt, 27 and 125 C | 16.28% at 27 C, 14.01% at 125 C | power, tt |
+| read_energy | energy.read_pj | 4 pJ | 3.032 pJ (checkerboard words; all-on words 2.758 pJ) | energy, tt |
 | retention_snm | snm.hold_mv | 50 mV, mean minus 3 sigma, 125 C | 178.5 mV at fs, worst of the five corners | snm, 30 mismatch samples, schematic bitcell |
 | bias_entry, bias_wake | bias_switch.entry_ns, wake_ns | 10 ns | 5.875 and 5.067 ns at ss 125 C 1.62 V, worst of 20 conditions | bias_switch, schematic |
 | bias_overlap, bias_errors | bias_switch.overlap_ns, errors | 0 | 0 | bias_switch, schematic |
@@ -143,21 +144,22 @@ SIGNOFF PASS is signed off.
 
 ## CPU time of the benches
 
-The whole `.ci/run` took 83 minutes on 8 cores (452 CPU-minutes) in the run above, over the
-50 minutes it should stay under. Most of it is the 18 whole-circuit runs, six at once because
-each holds about 3.1 GB. They became about twice as long after the array was extracted and the
-whole-circuit decks moved to gear integration, which the sequencer's flip-flops needed at sf
--40 C 1.62 V. The two changes were not timed apart. About four minutes of each run is the
-expansion of the netlist.
+The whole `.ci/run` took 34.5 minutes on 8 cores (166 CPU-minutes) in the run above. Most of it
+is the 18 whole-circuit runs, six at once because each holds about 3.1 GB. With ngspice's
+default solver six at once ran each about 1.8 times slower than one alone, because they share
+memory bandwidth. With KLU the rw deck took 4.5 min alone at tt and 4.3 to 6.1 min six at once.
+The whole-circuit decks solve with KLU (`doc/failures.rst` gives the timing that led to it), and the power deck
+starts from initial conditions and steps up to 5 ns in its stopped-clock windows. The run
+before these changes took 83 minutes (452 CPU-minutes).
 
 | bench | runs | wall time of one run, six at once |
 |---|---|---|
-| rw | 5 corners | 13 to 17 min |
-| startup | 5 corners | 26 to 37 min |
-| standby | 5 corners | 31 to 41 min |
-| power | 2 (27 and 125 C) | 18 to 21 min |
-| energy | 1 | 15 min |
+| rw | 5 corners | 4.3 to 6.1 min |
+| startup | 5 corners | 8.7 to 11.2 min |
+| standby | 5 corners | 9.4 to 13.5 min |
+| power | 2 (27 and 125 C) | 2.8 and 6.9 min |
+| energy | 1 | 12.6 min |
 | bias_switch | 5 corners x 4 crossings | 1 s |
-| array_header | 5 corners x 4 crossings | 26 to 30 s |
+| array_header | 5 corners x 4 crossings | 27 to 35 s |
 | snm | 5 corners x 30 mismatch samples | under 1 s |
 | array configuration (DRC, LVS, extraction, array_read at 3 corners, fault) | 1 | about 3 min |
