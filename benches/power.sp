@@ -20,16 +20,10 @@ xdut clk we wa0 wa1 wa2 wa3 re ra0 ra1 ra2 ra3
 * leakage at 27 c, so it is lowered here
 .option gmin=1e-15
 
-* gear integration, because trapezoidal ringing on the stopped-clock windows is far larger
-* than the leakage being measured
-.option method=gear
+.include $ROOT/benches/integration.sp
 
-* klu solves the matrix in a third of the time of the default solver; its pivot threshold is
-* raised to 0.1 because at the default 1e-3 it failed the first time point of the rw deck
-.option klu pivrel=0.1
-
-* the windows are at rest with the clock stopped, so the step may reach 5 ns
-* (standby_pct 16.49% at tt 27 c, against 16.47% at 1 ns)
+* the windows are at rest with the clock stopped, so the step may reach 5 ns; it moved
+* standby_pct at tt 27 c by 0.02 of a point against 1 ns
 * uic skips the operating point, which took over five minutes at tt;
 * the preloaded words are initial conditions and reset settles everything else
 .tran 20p {tstop} 0 5n uic

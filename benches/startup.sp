@@ -17,13 +17,7 @@ xdut clk we wa0 wa1 wa2 wa3 re ra0 ra1 ra2 ra3
 
 .include $ROOT/benches/host_load.sp
 
-* gear integration, because with the trapezoidal method and a long step ngspice flipped
-* idle flip-flop latches in one step at sf -40 c 1.62 v
-.option method=gear
-
-* klu solves the matrix in a third of the time of the default solver; its pivot threshold is
-* raised to 0.1 because at the default 1e-3 it failed the first time point of the rw deck
-.option klu pivrel=0.1
+.include $ROOT/benches/integration.sp
 
 .tran 20p {tstop} 0 1n
 

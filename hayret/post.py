@@ -112,6 +112,10 @@ def energy():
 # estimated rail capacitance for the settling test, on the high side
 RAIL_CAPACITANCE = {"vdda": 5e-12, "vddp": 8e-12, "pwa": 2e-12}
 
+# the rails each window must hold, by pin name; a periphery rail switched off reads 0 V
+WINDOW_RAILS = {"idle": {"vdda": "vdd", "vddp": "vdd", "pwa": "vss"},
+                "standby": {"vdda": "vret", "vddp": "vss", "pwa": "vnb"}}
+
 
 def power():
     program = stimulus.power_program()
@@ -130,10 +134,17 @@ def power():
         current = sum(abs(measure.average_power(time, waves[f"i_{name}"], start, stop)) for name in levels)
         rails = {name: (waves[name], RAIL_CAPACITANCE[name]) for name in RAIL_CAPACITANCE}
         ratio = measure.settling_ratio(time, rails, start, stop, current)
+        pin_levels = dict(levels, vss=0.0)
+        errors = {rail: measure.rail_excursion(time, waves[rail], [(start, stop, pin_levels[pin])])
+                  for rail, pin in WINDOW_RAILS[mode].items()}
         print(f"{mode}_nw = {total * 1e9:.4f}")
         for name, value in shares.items():
             print(f"{mode}_{name}_pct = {100 * value / total:.2f}")
         print(f"{mode}_settling_pct = {100 * ratio:.3f}")
+        for rail, error in errors.items():
+            print(f"{mode}_{rail}_error_mv = {1e3 * error:.1f}")
+        if max(errors.values()) > HOLD_MARGIN_V:
+            raise measure.MeasureError(f"{mode} window: a rail is off its pin")
         if ratio > 0.01:
             raise measure.MeasureError(f"{mode} window opened before the rails settled ({100 * ratio:.2f}%)")
         figures[mode] = total

@@ -1,0 +1,51 @@
+import numpy as np
+import pytest
+
+from hayret import post, stimulus
+from hayret.measure import MeasureError
+
+VDD, VRET, VNB = 1.8, 0.6, -0.4
+STEP = 1e-9
+
+# pin currents in each window, flowing into the pins' sources
+IDLE = {"i_vdd": -100e-9, "i_vret": 0.0, "i_vnb": 0.0}
+STANDBY = {"i_vdd": -10e-9, "i_vret": -10e-9, "i_vnb": 10e-9}
+
+
+def synthetic(retained=True):
+    """A power run with flat rails and currents in each window, or with standby never entered."""
+    program = stimulus.power_program()
+    time = np.arange(0, program.end(), STEP)
+    sleep = stimulus.clock_rise(program.marks["idle"][1])
+    asleep = time > sleep
+    columns = {name: np.where(asleep, STANDBY[name], IDLE[name]) for name in IDLE}
+    columns["vdda"] = np.where(asleep & retained, VRET, VDD)
+    columns["vddp"] = np.where(asleep & retained, 0.0, VDD)
+    columns["pwa"] = np.where(asleep & retained, VNB, 0.0)
+    columns["clk"] = np.full_like(time, VDD)
+    return time, [columns[name] for name in ["i_vdd", "i_vret", "i_vnb", "vdda", "vddp", "pwa", "clk"]]
+
+
+def write(folder, time, columns):
+    table = np.column_stack([value for column in columns for value in (time, column)])
+    np.savetxt(folder / "power.txt", table)
+
+
+def figures(text):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines()}
+
+
+def test_standby_over_idle_is_the_ratio_of_pin_powers(run, capsys):
+    write(run, *synthetic())
+    post.power()
+    printed = figures(capsys.readouterr().out)
+    assert printed["idle_nw"] == pytest.approx(180, rel=1e-3)
+    assert printed["standby_nw"] == pytest.approx(18 + 6 + 4, rel=1e-3)
+    assert printed["standby_pct"] == pytest.approx(100 * 28 / 180, abs=0.01)
+    assert printed["standby_vdda_error_mv"] == pytest.approx(0, abs=0.1)
+
+
+def test_run_that_never_entered_standby_fails(run):
+    write(run, *synthetic(retained=False))
+    with pytest.raises(MeasureError, match="standby window"):
+        post.power()
