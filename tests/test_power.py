@@ -3,6 +3,7 @@ import pytest
 
 from hayret import post, stimulus
 from hayret.measure import MeasureError
+from runs import figures, write
 
 VDD, VRET, VNB = 1.8, 0.6, -0.4
 STEP = 1e-9
@@ -26,17 +27,8 @@ def synthetic(retained=True):
     return time, [columns[name] for name in ["i_vdd", "i_vret", "i_vnb", "vdda", "vddp", "pwa", "clk"]]
 
 
-def write(folder, time, columns):
-    table = np.column_stack([value for column in columns for value in (time, column)])
-    np.savetxt(folder / "power.txt", table)
-
-
-def figures(text):
-    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines()}
-
-
 def test_standby_over_idle_is_the_ratio_of_pin_powers(run, capsys):
-    write(run, *synthetic())
+    write(run / "power.txt", *synthetic())
     post.power()
     printed = figures(capsys.readouterr().out)
     assert printed["idle_nw"] == pytest.approx(180, rel=1e-3)
@@ -46,6 +38,6 @@ def test_standby_over_idle_is_the_ratio_of_pin_powers(run, capsys):
 
 
 def test_run_that_never_entered_standby_fails(run):
-    write(run, *synthetic(retained=False))
+    write(run / "power.txt", *synthetic(retained=False))
     with pytest.raises(MeasureError, match="standby window"):
         post.power()

@@ -3,6 +3,7 @@ import pytest
 
 from hayret import measure, post, stimulus
 from hayret.measure import MeasureError
+from runs import figures, write
 
 VDD, VRET, VNB = 1.8, 0.6, -0.4
 STEP = 50e-12
@@ -39,17 +40,8 @@ def synthetic(pwa_kick=0.03, retained=True):
     return time, [pwa, vdda, clock] + list(bits)
 
 
-def write(folder, time, columns):
-    table = np.column_stack([value for column in columns for value in (time, column)])
-    np.savetxt(folder / "standby.txt", table)
-
-
-def figures(text):
-    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines()}
-
-
 def test_retained_run_passes_with_the_kick_it_holds(run, capsys):
-    write(run, *synthetic(pwa_kick=0.03))
+    write(run / "standby.txt", *synthetic(pwa_kick=0.03))
     post.standby()
     printed = figures(capsys.readouterr().out)
     assert printed["errors"] == 0
@@ -58,13 +50,13 @@ def test_retained_run_passes_with_the_kick_it_holds(run, capsys):
 
 
 def test_run_that_never_entered_retention_fails(run):
-    write(run, *synthetic(retained=False))
+    write(run / "standby.txt", *synthetic(retained=False))
     with pytest.raises(MeasureError, match="not entered"):
         post.standby()
 
 
 def test_kick_over_the_limit_fails(run):
-    write(run, *synthetic(pwa_kick=0.25))
+    write(run / "standby.txt", *synthetic(pwa_kick=0.25))
     with pytest.raises(MeasureError, match="kick"):
         post.standby()
 
