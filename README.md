@@ -97,7 +97,8 @@ began before the array rail had settled. After the hold was lengthened, as `doc/
 describes, it read every word back, woke in 112.28 ns and held VDDA within 0.3 mV of VRET and
 PWA at VNB through the judged hold. The startup bench ran at sf -40 C 1.62 V, the crossing at
 which the rw bench had misread under trapezoidal integration, with 0 errors. Both runs used
-the decks with KLU described under CPU time. The empty cells of the whole-circuit rows were not
+the decks with KLU described under CPU time, and the rw bench, run again with them at the four
+1.62 V crossings, gave the same errors and read access times as the table. The empty cells of the whole-circuit rows were not
 run.
 
 The bias switch failed at first (1.4 us entry at ss -40 C 1.62 V and about 30 us at sf -40 C
