@@ -1,0 +1,265 @@
+import json
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import bench, ngspice, transistors
+from model.cell import HALVES, KINDS, Cell, ModelError, matched
+from model.equations import Device, Junction, drv_limit, thermal_voltage
+from model.fit import I0, FitError, Sweep, fit_device, fit_junction
+from model.netlist import NetlistError, read_bitcell
+
+CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).parent.parent
+VRET = 0.6
+
+
+def tt_125c(with_junctions=True):
+    """The cell as fitted at tt and 125 C."""
+    fitted = json.loads((CASES / "drv_tt_125c.json").read_text())
+    devices = {kind: Device(**values) for kind, values in fitted["devices"].items()}
+    junctions = {kind: Junction(**values) for kind, values in fitted["junctions"].items()}
+    return Cell(devices, junctions, fitted["vnb"], fitted["temp_c"], with_junctions)
+
+
+def skewed():
+    """A weak pull-up on the true half and a weak pull-down on the other, so q high is lost first."""
+    offsets = matched()
+    offsets["true"]["pull_up"][:] = 0.03
+    offsets["comp"]["pull_down"][:] = 0.02
+    return offsets
+
+
+def mirrored(offsets):
+    return {half: offsets[other] for half, other in zip(HALVES, reversed(HALVES))}
+
+
+# Eq. 5
+
+def test_eq5_ideal_swing_gives_36_mv_at_27c():
+    assert 1e3 * drv_limit(1.0, 27) == pytest.approx(35.9, abs=0.2)
+
+
+def test_eq5_grows_with_n_and_temperature():
+    assert 1e3 * drv_limit(1.5, 27) == pytest.approx(47.4, abs=0.2)
+    assert drv_limit(1.0, 125) / drv_limit(1.0, 27) == pytest.approx(398.15 / 300.15)
+
+
+# junction term
+
+def test_junctions_lower_drv_at_125c():
+    # the n+ junctions of each storage node to PWA outleak the pull-up's p+ junction, so the low
+    # node sinks below VSS and starves the opposite pull-down; transistors agree (tt, 125 C,
+    # 112 mV with the cell's junction areas against 134 mV with none)
+    for offsets in (matched(), skewed()):
+        with_junctions = tt_125c().drv(offsets, VRET)[0]
+        without = tt_125c(with_junctions=False).drv(offsets, VRET)[0]
+        assert without - with_junctions > 0.010
+
+
+def test_junctions_feed_the_node_from_vdda_and_drain_it_to_pwa():
+    offsets = {kind: 0.0 for kind in KINDS}
+    on, off = tt_125c(), tt_125c(with_junctions=False)
+    up_on, down_on = on.node_currents(0.3, 0.0, 0.3, offsets)
+    up_off, down_off = off.node_currents(0.3, 0.0, 0.3, offsets)
+    junctions = on.junctions
+    assert up_on - up_off == pytest.approx(junctions["pull_up"].saturation, rel=0.02)
+    assert down_on - down_off == pytest.approx(junctions["pull_down"].saturation + junctions["access"].saturation,
+                                               rel=0.02)
+
+
+def test_matched_cell_without_junctions_sits_above_eq5():
+    cell = tt_125c(with_junctions=False)
+    limit = drv_limit(cell.devices["pull_down"].n, 125)
+    assert cell.drv(matched(), VRET)[0] > limit
+
+
+# worst and highest in both orders
+
+def test_cell_drv_is_the_same_for_a_mirrored_cell():
+    cell = tt_125c()
+    offsets = skewed()
+    drv = cell.drv(offsets, VRET)[0]
+    assert cell.drv(mirrored(offsets), VRET)[0] == pytest.approx(drv, abs=0.3e-3)
+
+    below = np.array([drv - 2e-3])
+    high, low = cell.states(below, offsets)
+    assert (high[0], low[0]) == (False, True)
+    high, low = cell.states(below, mirrored(offsets))
+    assert (high[0], low[0]) == (True, False)
+
+
+def test_model_drv_of_several_cells_keeps_each_its_own():
+    cell = tt_125c()
+    offsets = {half: {kind: np.concatenate([matched()[half][kind], skewed()[half][kind]]) for kind in KINDS}
+               for half in HALVES}
+    both = cell.drv(offsets, VRET)
+    alone = [cell.drv(matched(), VRET)[0], cell.drv(skewed(), VRET)[0]]
+    assert both == pytest.approx(alone, abs=0.3e-3)
+    assert both[1] - both[0] > 0.03
+
+
+@pytest.mark.parametrize("measured, modelled", [([0.10, 0.05], [0.04, 0.12]), ([0.05, 0.10], [0.12, 0.04])])
+def test_figures_take_each_highest_in_either_order(measured, modelled):
+    assert bench.figures(measured, modelled) == pytest.approx((0.10, 0.12, 0.02))
+
+
+@pytest.mark.parametrize("high, low", [([0.09, 0.0], [0.0, 0.07]), ([0.0, 0.07], [0.09, 0.0])])
+def test_transistor_cell_drv_takes_the_later_flip(high, low):
+    assert sorted(transistors.cell_drv([high, low])) == pytest.approx([0.07, 0.09])
+    assert transistors.cell_drv([high, low]) == pytest.approx(np.maximum(high, low))
+
+
+def test_flip_supply_takes_the_first_loss_going_down():
+    supply = np.linspace(0.6, 0.0, 7)
+    held = np.array([True, True, True, False, False, True, True])
+    assert transistors.flip_supply(supply, held) == pytest.approx(0.4)
+    assert transistors.flip_supply(supply, np.ones(7, bool)) == pytest.approx(0.0)
+
+
+def ramp(flips):
+    """VDDA down from VRET in 1 mV steps and cells that hold q high down to each flip."""
+    supply = np.linspace(VRET, 0.0, 601)
+    columns = []
+    for flip in flips:
+        held = supply > flip
+        columns += [np.where(held, supply + 1e-3, 0.0), np.where(held, 0.0, supply + 1e-3)]
+    return supply, np.column_stack(columns)
+
+
+def test_state_flips_from_a_ramp():
+    supply, nodes = ramp([0.1005, -1.0, 0.2495])
+    assert transistors.state_flips(supply, nodes, +1, VRET) == pytest.approx([0.101, 0.0, 0.25])
+
+
+def test_state_flips_refuses_a_cell_that_starts_wrong():
+    supply, nodes = ramp([0.1005, 0.2005])
+    with pytest.raises(ngspice.SimulationError):
+        transistors.state_flips(supply, nodes, -1, VRET)
+
+
+def test_state_flips_refuses_a_supply_that_does_not_fall():
+    supply, nodes = ramp([0.1005])
+    with pytest.raises(ngspice.SimulationError):
+        transistors.state_flips(supply[::-1], nodes[::-1], +1, VRET)
+    with pytest.raises(ngspice.SimulationError):
+        transistors.state_flips(supply[:300], nodes[:300], +1, VRET)
+
+
+# fit against known parameters
+
+KNOWN = Device(w=0.84, l=0.30, n=1.42, i0=I0, vth0=0.52, gamma=0.50, eta=0.021)
+
+
+def synthetic_sweeps(device, vsbs, offsets, vt):
+    vgs, vds = (grid.ravel() for grid in np.meshgrid(np.arange(0, 0.61, 0.02), np.arange(0, 0.61, 0.01)))
+    return [Sweep(vgs, vds, device.current(vgs, vds, vsb, vt, offset), vsb, offset)
+            for vsb, offset in zip(vsbs, offsets)]
+
+
+def test_fit_recovers_known_parameters():
+    vt = thermal_voltage(125)
+    sweeps = synthetic_sweeps(KNOWN, [0.2, 0.4, 0.6], [0.012, -0.020, 0.005], vt)
+    device, rms = fit_device(KNOWN.w, KNOWN.l, sweeps, 0.4, vt, 0.3)
+    assert device.n == pytest.approx(KNOWN.n, rel=1e-6)
+    assert device.vth0 == pytest.approx(KNOWN.vth0, abs=1e-6)
+    assert device.gamma == pytest.approx(KNOWN.gamma, rel=1e-5)
+    assert device.eta == pytest.approx(KNOWN.eta, rel=1e-5)
+    assert rms < 1e-9
+
+
+def test_fit_subtracts_each_device_offset():
+    vt = thermal_voltage(125)
+    sweeps = synthetic_sweeps(KNOWN, [0.2, 0.4, 0.6], [0.0, 0.0, 0.0], vt)
+    shifted = [Sweep(sweep.vgs, sweep.vds, sweep.current, sweep.vsb, 0.05) for sweep in sweeps]
+    assert fit_device(KNOWN.w, KNOWN.l, shifted, 0.4, vt, 0.3)[0].vth0 == pytest.approx(KNOWN.vth0 - 0.05, abs=1e-6)
+
+
+def test_fit_needs_the_standby_body_bias_and_a_second_one():
+    vt = thermal_voltage(125)
+    with pytest.raises(FitError):
+        fit_device(KNOWN.w, KNOWN.l, synthetic_sweeps(KNOWN, [0.2, 0.6], [0, 0], vt), 0.4, vt, 0.3)
+    with pytest.raises(FitError):
+        fit_device(KNOWN.w, KNOWN.l, synthetic_sweeps(KNOWN, [0.4], [0], vt), 0.4, vt, 0.3)
+
+
+def test_fit_refuses_a_current_that_is_not_positive():
+    vt = thermal_voltage(125)
+    sweeps = synthetic_sweeps(KNOWN, [0.2, 0.4], [0, 0], vt)
+    sweeps[1].current[100] = 0.0
+    with pytest.raises(FitError):
+        fit_device(KNOWN.w, KNOWN.l, sweeps, 0.4, vt, 0.6)
+
+
+def test_junction_fit_recovers_known_law():
+    vt = thermal_voltage(125)
+    reverse = np.arange(0.0, 0.61, 0.01)
+    current = Junction(3.2e-12, 1.37).current(reverse, vt)
+    junction, error = fit_junction(reverse, current, vt)
+    assert junction.saturation == pytest.approx(3.2e-12, rel=2e-3)
+    assert junction.ideality == pytest.approx(1.37, abs=2e-3)
+    assert error < 1e-3
+
+
+def test_junction_fit_refuses_a_wrong_sign():
+    vt = thermal_voltage(125)
+    reverse = np.arange(0.0, 0.61, 0.01)
+    with pytest.raises(FitError):
+        fit_junction(reverse, -Junction(3.2e-12, 1.37).current(reverse, vt), vt)
+
+
+# netlist and simulator output
+
+def test_bitcell_netlist_roles():
+    bitcell = read_bitcell(ROOT / "cells" / "bitcell.spice")
+    assert set(bitcell.transistors) == set(KINDS)
+    assert bitcell.transistors["pull_up"].polarity == -1
+    assert bitcell.transistors["pull_down"].node_side == "d"
+    assert bitcell.transistors["access"].node_side == "s"
+    assert bitcell.transistors["access"].sizes["as"] == pytest.approx(0.061)
+    assert bitcell.storage == ("q", "qb")
+
+
+def test_missing_and_garbled_netlists_fail(tmp_path):
+    with pytest.raises(NetlistError):
+        read_bitcell(tmp_path / "absent.spice")
+    with pytest.raises(NetlistError):
+        read_bitcell(CASES / "bitcell_missing_ad.spice")
+    (tmp_path / "open.spice").write_text((ROOT / "cells" / "bitcell.spice").read_text().replace(".ends", "", 1))
+    with pytest.raises(NetlistError):
+        read_bitcell(tmp_path / "open.spice")
+
+
+def test_missing_and_garbled_ramps_fail(tmp_path):
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.table(tmp_path / "absent.txt", 3)
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.table(CASES / "ramp_garbled.txt", 3)
+
+
+def test_simulator_errors_and_missing_values_fail():
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.check_log("cells_high", (CASES / "ngspice_error.log").read_text())
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.printed("@m.x1.msky130_fd_pr__nfet_01v8[delvto] = -2.28e-02\n",
+                        ["@m.x1.msky130_fd_pr__nfet_01v8[delvto]", "@m.x2.msky130_fd_pr__nfet_01v8[delvto]"])
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.printed("@m.x1.msky130_fd_pr__nfet_01v8[delvto] = garbled\n", ["@m.x1.msky130_fd_pr__nfet_01v8[delvto]"])
+
+
+def test_bench_refuses_a_missing_setting(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VNB", raising=False)
+    with pytest.raises(bench.BenchError):
+        bench.setting("VNB")
+    monkeypatch.setenv("SIGNOFF_VNB", "minus")
+    with pytest.raises(bench.BenchError):
+        bench.setting("VNB")
+
+
+def test_model_refuses_a_cell_that_cannot_hold_at_vret():
+    offsets = matched()
+    offsets["true"]["pull_up"][:] = 0.5
+    offsets["true"]["pull_down"][:] = -0.2
+    with pytest.raises(ModelError):
+        tt_125c().drv(offsets, VRET)
