@@ -112,6 +112,9 @@ def energy():
 # estimated rail capacitance for the settling test, on the high side
 RAIL_CAPACITANCE = {"vdda": 5e-12, "vddp": 8e-12, "pwa": 2e-12}
 
+# pin power allowed to change between a window's first and last quarter
+WINDOW_DRIFT = 0.1
+
 # the rails each window must hold, by pin name; a periphery rail switched off reads 0 V
 WINDOW_RAILS = {"idle": {"vdda": "vdd", "vddp": "vdd", "pwa": "vss"},
                 "standby": {"vdda": "vret", "vddp": "vss", "pwa": "vnb"}}
@@ -131,6 +134,13 @@ def power():
         # each pin's |V I| from its average current
         shares = {name: abs(measure.average_power(time, value, start, stop)) for name, value in power.items()}
         total = sum(shares.values())
+
+        # Leakage-limited nodes can still be settling when the window opens, which the rails
+        # alone do not show: at tt -40 C the standby pin currents fell like 1/t through it.
+        quarter = (stop - start) / 4
+        early, late = (sum(abs(measure.average_power(time, value, begin, begin + quarter))
+                           for value in power.values()) for begin in (start, stop - quarter))
+        drift = abs(early - late) / late
         current = sum(abs(measure.average_power(time, waves[f"i_{name}"], start, stop)) for name in levels)
         rails = {name: (waves[name], RAIL_CAPACITANCE[name]) for name in RAIL_CAPACITANCE}
         ratio = measure.settling_ratio(time, rails, start, stop, current)
@@ -141,12 +151,15 @@ def power():
         for name, value in shares.items():
             print(f"{mode}_{name}_pct = {100 * value / total:.2f}")
         print(f"{mode}_settling_pct = {100 * ratio:.3f}")
+        print(f"{mode}_drift_pct = {100 * drift:.2f}")
         for rail, error in errors.items():
             print(f"{mode}_{rail}_error_mv = {1e3 * error:.1f}")
         if max(errors.values()) > HOLD_MARGIN_V:
             raise measure.MeasureError(f"{mode} window: a rail is off its pin")
         if ratio > 0.01:
             raise measure.MeasureError(f"{mode} window opened before the rails settled ({100 * ratio:.2f}%)")
+        if drift > WINDOW_DRIFT:
+            raise measure.MeasureError(f"{mode} window: pin power moved by {100 * drift:.1f}% across it")
         figures[mode] = total
     print(f"vddp_standby_mv = {1e3 * measure.sample(time, waves['vddp'], stop):.2f}")
     print(f"standby_pct = {100 * figures['standby'] / figures['idle']:.2f}")

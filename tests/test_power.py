@@ -13,13 +13,15 @@ IDLE = {"i_vdd": -100e-9, "i_vret": 0.0, "i_vnb": 0.0}
 STANDBY = {"i_vdd": -10e-9, "i_vret": -10e-9, "i_vnb": 10e-9}
 
 
-def synthetic(retained=True):
-    """A power run with flat rails and currents in each window, or with standby never entered."""
+def synthetic(retained=True, settling=0.0):
+    """A power run with flat rails and currents in each window, or with standby never entered,
+    or with standby currents still falling like 1/t, by settling times their level at 1 us."""
     program = stimulus.power_program()
     time = np.arange(0, program.end(), STEP)
     sleep = stimulus.clock_rise(program.marks["idle"][1])
     asleep = time > sleep
-    columns = {name: np.where(asleep, STANDBY[name], IDLE[name]) for name in IDLE}
+    tail = settling * 1e-6 / np.maximum(time - sleep, STEP)
+    columns = {name: np.where(asleep, STANDBY[name] * (1 + tail), IDLE[name]) for name in IDLE}
     columns["vdda"] = np.where(asleep & retained, VRET, VDD)
     columns["vddp"] = np.where(asleep & retained, 0.0, VDD)
     columns["pwa"] = np.where(asleep & retained, VNB, 0.0)
@@ -41,3 +43,17 @@ def test_run_that_never_entered_standby_fails(run):
     write(run / "power.txt", *synthetic(retained=False))
     with pytest.raises(MeasureError, match="standby window"):
         post.power()
+
+
+def test_window_with_currents_still_falling_fails(run):
+    write(run / "power.txt", *synthetic(settling=1.0))
+    with pytest.raises(MeasureError, match="standby window: pin power moved"):
+        post.power()
+
+
+def test_window_with_a_small_tail_passes(run, capsys):
+    write(run / "power.txt", *synthetic(settling=0.01))
+    post.power()
+    printed = figures(capsys.readouterr().out)
+    assert 0 < printed["standby_drift_pct"] < 10
+    assert printed["idle_drift_pct"] == pytest.approx(0, abs=1e-6)
