@@ -6,7 +6,7 @@ GENERATED = cells/array.spice cells/hayret.spice benches/stim/rw.sp benches/stim
             benches/stim/energy.sp benches/stim/power.sp benches/stim/startup.sp \
             benches/stim/same_address.sp
 
-.PHONY: all netlists sequencer layout plot test rw signoff blocks records clean
+.PHONY: all netlists sequencer layout plots test rw signoff blocks records clean
 
 all: netlists sequencer layout
 
@@ -32,8 +32,35 @@ layout: build/gds/array.gds
 build/gds/array.gds: scripts/draw_array.py
 	$(LAYOUT_PYTHON) scripts/draw_array.py -o $@
 
+# datasheet curves, from runs made outside ci
+plots: doc/array_layout.png doc/hold_butterfly.png doc/power_temperature.png \
+       doc/read_waveform.png doc/drv_distribution.png
+
+build/plots/snm/spec/table.md: | all
+	signoff sim signoff/hayret.toml snm --samples 2 --corner tt,ss,ff,sf,fs --out build/plots/snm
+
+build/plots/power/spec/table.md: | all
+	signoff sim signoff/hayret.toml power --corner tt --at temp=27,85,125 -j 2 --out build/plots/power
+
+build/plots/rw/spec/table.md: | all
+	signoff sim signoff/hayret.toml rw --corner tt --out build/plots/rw
+
+build/plots/drv/spec/table.md: | all
+	signoff sim signoff/hayret.toml drv --corner ss,tt,ff --out build/plots/drv
+
+doc/hold_butterfly.png: build/plots/snm/spec/table.md scripts/plot_datasheet.py
+	$(PYTHON) scripts/plot_datasheet.py butterfly build/plots/snm -o $@
+
+doc/power_temperature.png: build/plots/power/spec/table.md scripts/plot_datasheet.py
+	$(PYTHON) scripts/plot_datasheet.py power build/plots/power -o $@
+
+doc/read_waveform.png: build/plots/rw/spec/table.md scripts/plot_datasheet.py
+	$(PYTHON) scripts/plot_datasheet.py read build/plots/rw -o $@
+
+doc/drv_distribution.png: build/plots/drv/spec/table.md scripts/plot_datasheet.py
+	$(PYTHON) scripts/plot_datasheet.py drv build/plots/drv -o $@
+
 # lower left corner: two by two cells, the pocket's edge and the supply straps
-plot: doc/array_layout.png
 
 doc/array_layout.png: build/gds/array.gds scripts/plot_layout.py
 	$(LAYOUT_PYTHON) scripts/plot_layout.py $< -o $@ --window -3.8 -3.0 14.2 6.94 --width 1000

@@ -68,11 +68,58 @@ Pins
      - -0.4 V
      - NMOS reverse body bias, applied to the array p-well in standby
 
+Timing
+------
+
+Every access takes one clock cycle. The host launches addresses, data and enables 1.5 ns after
+a clk rise, the access runs while clk is low, and the host captures q at the next clk rise.
+
+::
+
+                 +---------+         +---------+         +----
+    clk          |         |         |         |         |
+             ----+         +---------+         +---------+
+                 |<-1.5 ns->
+    ra, re,      ====X==================================X=======
+    wa, we, d        |         |<- read access ->|
+    wordlines        __________|+++++++++++++++++|_____________
+    q            =================================X============
+                                                       ^ capture
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - value
+     - condition
+   * - clock period
+     - 20 ns
+     - every bench
+   * - input launch after clk rise (hold)
+     - 1.5 ns
+     - every bench, through kit buffers
+   * - read access, clk fall to the last q bit at 50%
+     - 2.274 ns at most (limit 5 ns)
+     - rw bench, ss 125 C 1.62 V, extracted array
+   * - first valid read after wake
+     - 112.2 ns at most (limit 200 ns)
+     - standby bench, every corner, extracted array
+   * - ready high after rst_n release
+     - third clk rise
+     - sequencer bench, RTL and mapped netlist
+
+The read below is from the rw bench at tt 27 C 1.8 V on the extracted array. Word 0 holds
+the checkerboard and word 1 its inverse, so q0 and q1 change at each read. The dashed lines
+are clk falls, where each access starts, and the dotted lines the clk rises at which the host
+captures q.
+
+.. image:: read_waveform.png
+   :alt: clk, q0 and q1 through reads of words 0 and 1, tt 27 C 1.8 V
+
 Operation
 ---------
 
-The clock period is 20 ns. Inputs are launched 1.5 ns after clk rises. While clk is high the
-read bitlines are precharged and the decoders resolve the new addresses. While clk is low the
+While clk is high the read bitlines are precharged and the decoders resolve the new addresses. While clk is low the
 selected write and read wordlines are high, the write drivers force the write bitlines, and the
 read column evaluates. The read latch is transparent while clk is low and closes at clk rise.
 The read bitline precharge starts only after clk is high and a dummy read wordline, loaded like
@@ -134,6 +181,411 @@ within 6 ns of bias rising at every corner.
 Reset sets every switch control to its active state at once. The interlocks inside the bias
 switch, the array header and the periphery header turn that into an orderly return with dead
 time in each pair. ready rises on the third clk rise after rst_n is released.
+
+Standby power
+-------------
+
+Standby power is the sum of the magnitudes of V I over the vdd, vret and vnb pins, averaged with the clock
+stopped after asleep. Idle power is the same sum with the macro active at 1.8 V and the clock
+stopped. Each window is the second half of its hold, and the power bench rejects a window
+whose rails are off their pins, whose rails are still moving, or whose pin power changes by
+more than 10% between its first and last quarter.
+
+.. list-table::
+   :header-rows: 1
+
+   * - temperature
+     - idle
+     - standby
+     - standby over idle
+     - vdd / vret / vnb share of standby
+   * - 27 C
+     - 85.7 nW
+     - 14.0 nW
+     - 16.28%
+     - 88.5 / 3.5 / 8.0%
+   * - 85 C
+     - 1,791 nW
+     - 246 nW
+     - 13.73%
+     - 99.0 / 0.0 / 1.0%
+   * - 125 C
+     - 8,581 nW
+     - 1,203 nW
+     - 14.01%
+     - 97.2 / 1.7 / 1.1%
+
+These are from the power bench at tt and 1.8 V on the extracted array (``make plots``, the 27
+and 125 C runs identical to those of the standby_power row). Most of standby power is drawn
+from vdd, which feeds the always-on sequencer, the gate drivers and the two headers. With gmin lowered from 1e-15 to 1e-16 the ratio moved by at most 0.12 of a point (a
+record run by ``make records`` on the schematic array with estimated wire loads).
+
+.. image:: power_temperature.png
+   :alt: idle and standby power against temperature at tt, with the ratio at each point
+
+At -40 C the bench gives no figure. Its windows open 0.5 us after each hold begins, and at
+-40 C the leakage-limited nodes are still settling then, so the standby pin currents fell like
+1/t across the window (from 53 to 30 nW between its first and last quarter) and the bench
+rejects it. Standby power at -40 C is not specified, and a longer hold was not run.
+
+Data retention
+--------------
+
+In standby the array rail VDDA sits at VRET (0.6 V), the array p-well PWA at VNB (-0.4 V), and
+the wordlines and write bitlines at VSS. The pull-up bodies stay on VDDA. The hold butterfly
+below is taken at these levels and 125 C, with the two halves of one cell opened at their gates
+(snm bench, schematic bitcell, first mismatch sample at each corner). The retention_snm row
+takes mean minus three sigma of 30 samples, and its worst corner is fs at 178.5 mV. The
+curves of tt, ss and ff lie on one another, because in subthreshold the trip point of each half
+is set by the ratio of its pull-up and pull-down currents, which those corners leave alone. The
+skewed corners move the trip points, and fs, with the weaker NMOS, has the smaller eye.
+
+.. image:: hold_butterfly.png
+   :alt: hold butterfly at VRET 0.6 V and 125 C, one mismatch sample at each corner
+
+The data retention voltage (DRV) of a cell is the lowest VDDA at which it keeps both states
+with the standby bias. It is found in two ways by the drv bench at each corner, always at
+125 C, from the bitcell schematic:
+
+* on transistors, for a fixed-seed sample of 32 cells, each written both ways. VDDA is ramped
+  down from VRET in a transient, and a state's DRV is the VDDA at which it flips. The ramp is
+  run again at half the rate, and the bench fails unless every flip moves by 1 mV or less.
+* in the model, for the same 32 cells with each device's threshold offset read from the same
+  run, and for 256 cells drawn from the fitted spread with a fixed seed.
+
+The model follows "SRAM Cell Optimization for Ultra-Low Power Standby", Sections 2 and 3. Each
+device carries the subthreshold current of Eq. 6.3, with the threshold of Eq. 7 (body effect
+and DIBL) plus its own mismatch offset. Each storage node's reverse-biased junctions are added
+to the current balance of Eq. 1: the pull-up drain to VDDA, and the pull-down drain and the
+access device's node-side diffusion to PWA. The balance and the DRV condition of Eq. 2 are
+solved numerically, because the closed form of Eq. 6 has no junction term. The device
+parameters (n, threshold, body effect, DIBL and the junction saturation currents) are fitted
+at the same corner from unit devices of the cell's own sizes and junction areas, on channel
+current, with Vgs and Vds up to VRET / 2, and the spread of each device kind is taken from 200
+unit devices.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, 125 C
+     - highest DRV of 32 cells, transistors
+     - same cells, model
+     - model error
+     - worst of 256, model
+   * - ss
+     - 106.1 / 91.0 mV
+     - 110.8 / 96.8 mV
+     - 4.7 / 5.8 mV
+     - 112.9 / 129.7 mV
+   * - tt
+     - 111.9 / 110.3 mV
+     - 114.6 / 112.8 mV
+     - 2.7 / 2.4 mV
+     - 122.6 / 130.3 mV
+   * - ff
+     - 126.9 / 124.9 mV
+     - 128.7 / 127.2 mV
+     - 1.8 / 2.3 mV
+     - 157.3 / 152.1 mV
+
+Each cell gives two mismatch samples, separated by a slash (drv bench, ``make plots``). The
+model error is at most 5.8 mV against the 25 mV limit, and the worst of 256 cells is at most
+157.3 mV against 250 mV. VRET is 443 mV above the worst of 256. At ss, 13 of the 64 cells
+held both states to the end of the ramp and count as 0 mV.
+
+.. image:: drv_distribution.png
+   :alt: DRV of the mismatch sample at ss, tt and ff, 125 C, transistors against the model
+
+.. list-table::
+   :header-rows: 1
+
+   * - device, 125 C
+     - n
+     - threshold offset sigma
+     - junction saturation current
+   * - pull-up, pfet_01v8 0.84 / 0.30
+     - 1.38
+     - 12.5 mV
+     - 2.1 pA
+   * - pull-down, nfet_01v8 0.84 / 0.30
+     - 1.34 to 1.36
+     - 13.1 mV
+     - 3.8 pA
+   * - write access, nfet_01v8 0.42 / 0.15
+     - 1.18 to 1.38
+     - 56.3 mV
+     - 2.6 pA
+
+The junctions lower DRV at 125 C. They pull the low node below VSS, by up to about 90 mV at
+ss, and so starve the opposite pull-down. With every junction area of the cell set to zero, the
+highest DRV of the first tt sample rose from 111.9 to 133.6 mV on transistors. A model without
+the junction term put the highest DRV 6 to 31 mV too high.
+
+Changes from the 90 nm study
+----------------------------
+
+The study's cell, body bias and model were made for an industrial 90 nm process. Each of its
+assumptions was checked against SKY130 and carried over or changed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - study, 90 nm
+     - HAYRET, SKY130
+   * - subthreshold slope factor n
+     - 1.5
+     - 1.34 to 1.39 for the latch devices at 125 C (drv bench fit)
+   * - DRV limit of a matched cell, Eq. 5
+     - 50 mV
+     - 58.6 mV at 125 C, 44 mV at 27 C with the same n
+   * - junction leakage in the retention balance
+     - left out, subthreshold current only
+     - 2 to 4 pA per diffusion at 125 C, in the model
+   * - NMOS body bias in standby
+     - VNB to 400 mV reverse, on the array's own body grid
+     - VNB -0.4 V on a p-well isolated by a deep n-well
+   * - PMOS body bias in standby
+     - VPB swept, forward bias lowers DRV
+     - none, the n-well stays on VDDA
+   * - latch channel length
+     - 1 to 3 times standard, 1.5 times in array A7
+     - 2 times minimum (0.30 um) at the minimum cell's W/L
+   * - standby rail
+     - 270 mV, worst DRV plus 100 mV
+     - 0.6 V, worst of 256 from the model 157.3 mV
+   * - threshold mismatch
+     - 20% local variation
+     - 12.5 and 13.1 mV sigma for the latch devices, 56.3 mV for the access device
+
+The first change is n. Eq. 5 gives DRV = 2 vT ln(1 + n) for a cell without mismatch, access
+leakage or P/N imbalance. The study took n = 1.5 and found 50 mV. The long latch devices of
+SKY130 have n of about 1.35 at 125 C, so the limit is 58.6 mV there, and the temperature
+enters through vT as well as through n. The model therefore fits n at each corner from unit
+devices instead of taking the study's value.
+
+The second change is junction leakage. The study's derivation keeps subthreshold current only.
+At 125 C the reverse-biased diffusions of SKY130 leak picoamperes at each storage node, while
+the body-biased channels near DRV carry far less, so the junctions decide where the low node
+sits. The model adds them to the balance, with the cell's own junction areas.
+
+The third change is the body-bias range. The study reached its bias through a separate body
+grid at no area cost. In SKY130 an NMOS body can only go below VSS inside a deep n-well pocket,
+which brings two junctions into standby power (the p-well to deep n-well and the deep n-well
+to substrate, about 31 nA together at 125 C from VDDA) and needs thick-oxide switches, because
+the switch gates swing from VDD to VNB. VNB is held at -0.4 V, the reverse bias the study
+used. PMOS body bias is not used, because the pull-up n-wells share the array rail.
+
+The fourth change is the latch length. The study's array A7, at 1.5 times the standard length,
+lowered the worst-case DRV by 50 mV. Here the pull-ups and pull-downs are twice the minimum
+length at the W/L of a minimum cell, which sets their threshold sigma near 13 mV, against
+56 mV for the minimum-length access devices. With VRET at 0.6 V the worst of 256 cells leaves
+443 mV of margin, where the study ran its rail 100 mV above the worst cell.
+
+Sequencer logic
+---------------
+
+The standby sequencer is the only logic. It is written in SystemVerilog (``rtl/sequencer.sv``),
+mapped by Yosys to sky130_fd_sc_hd cells, and simulated as the kit's transistor netlists in the
+whole-circuit benches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - result
+     - run
+   * - self-checking bench around a model of the step table: every entry and wake step, sleep
+       dropped and raised at every step, reset at every step, the clock stopped after asleep
+     - 0 failures of 5,851 checks, on the RTL and on the mapped netlist
+     - sequencer bench, Icarus
+   * - reset test, unknown outputs during and after reset, clock running and stopped
+     - 0 of 203 samples, on the RTL and on the mapped netlist
+     - sequencer bench, Icarus
+   * - worst setup slack, 20 ns clock, slow and fast corners, 5% derate
+     - 8.092 ns (slow)
+     - flow bench, routed
+   * - worst hold slack, same conditions
+     - 0.280 ns (fast)
+     - flow bench, routed
+   * - detailed-route and antenna violations
+     - 0
+     - flow bench, routed
+
+The flow bench runs the kit's stock OpenROAD flow from the RTL to the routed layout on a
+50 um by 50 um die. The kit has no standard-cell Liberty at the corners of this datasheet, so
+the slow corner uses ss 100 C 1.60 V and the fast corner ff -40 C 1.95 V. One nominal RC
+extraction serves both.
+
+Results
+-------
+
+Every row of the specification is listed with its worst figure, the corner where it occurs,
+what was simulated and the bench. The whole-circuit benches simulate the extracted array with
+every other block as a transistor schematic. The figures of the whole-circuit, snm, bias_switch
+and array_header rows come from the whole ``signoff run`` of ``signoff/hayret.toml`` made by
+``.ci/run`` in a clean clone of commit d6d85cb. The drv, sequencer and flow figures come from
+``signoff sim`` of those benches (``make plots`` keeps the drv runs). The project's own rows on
+the bias switch and the array header are judged at every process corner and every crossing of
+-40 and 125 C with 1.62 and 1.98 V (20 conditions).
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - condition
+     - limit
+     - result
+     - corner
+     - source
+     - bench
+   * - function_typical
+     - checkerboard and inverse, words 0, 1, 14, 15, both ports
+     - 0 bits
+     - 0
+     - tt
+     - extracted array
+     - rw
+   * - checkerboard
+     - same, every corner
+     - 0 bits
+     - 0 at every corner
+     - all five
+     - extracted array
+     - rw
+   * - read_access
+     - clk fall to the last q bit, 1.62 V
+     - 5 ns
+     - 2.274 ns (tt 1.468, ff 1.008, sf 1.274, fs 1.860)
+     - ss
+     - extracted array
+     - rw
+   * - startup
+     - power-up and reset during entry
+     - 0 checks
+     - 0
+     - all five
+     - extracted array
+     - startup
+   * - standby_retention
+     - all words held at VRET with body bias
+     - 0 bits
+     - 0
+     - all five
+     - extracted array
+     - standby
+   * - wake_to_read
+     - wake to the first valid read
+     - 200 ns
+     - 112.2 ns (110.9 at best)
+     - ss
+     - extracted array
+     - standby
+   * - retention_snm
+     - hold SNM at VRET, 125 C, mean minus 3 sigma of 30 samples
+     - at least 50 mV
+     - 178.5 mV
+     - fs
+     - schematic bitcell
+     - snm
+   * - standby_power
+     - standby over idle power, clock stopped
+     - 20%
+     - 16.28% at 27 C, 14.01% at 125 C
+     - tt
+     - extracted array
+     - power
+   * - read_energy
+     - energy from all supplies per word read
+     - 4 pJ
+     - 3.032 pJ
+     - tt
+     - extracted array
+     - energy
+   * - drv_model_error
+     - highest DRV of 32 cells, model against transistors, 125 C
+     - 25 mV
+     - 5.8 mV (tt 2.7, ff 2.3)
+     - ss
+     - schematic bitcell and model
+     - drv
+   * - drv_worst_of_256
+     - worst DRV of 256 cells, 125 C (stretch)
+     - 250 mV
+     - 157.3 mV (ss 129.7, tt 130.3)
+     - ff
+     - model
+     - drv
+   * - sequencer_bench
+     - failed checks of the self-checking bench
+     - 0
+     - 0
+     - none
+     - RTL and mapped netlist
+     - sequencer
+   * - sequencer_reset
+     - unknown outputs after reset
+     - 0
+     - 0
+     - none
+     - RTL and mapped netlist
+     - sequencer
+   * - sequencer_setup_slack
+     - worst setup slack, 5% derate
+     - at least 0 ns
+     - 8.092 ns
+     - slow
+     - routed sequencer
+     - flow
+   * - sequencer_hold_slack
+     - worst hold slack, 5% derate
+     - at least 0 ns
+     - 0.280 ns
+     - fast
+     - routed sequencer
+     - flow
+   * - sequencer_route
+     - detailed-route violations
+     - 0
+     - 0
+     - none
+     - routed sequencer
+     - flow
+   * - bias_entry, bias_wake
+     - p-well on its rail after bias moves
+     - 10 ns
+     - 5.875 and 5.067 ns
+     - ss 125 C 1.62 V, worst of 20
+     - schematic
+     - bias_switch
+   * - bias_overlap, bias_errors
+     - both switches on; rail checks
+     - 0
+     - 0
+     - 20 conditions
+     - schematic
+     - bias_switch
+   * - header_wake, header_entry
+     - array rail on VDD at wake, on VRET at entry
+     - 20 ns, 100 ns
+     - 16.84 ns (ss -40 C 1.62 V), 88.2 ns (ss 125 C 1.62 V)
+     - worst of 20
+     - schematic
+     - array_header
+   * - header_wake_kick, header_entry_kick
+     - p-well kick while VDDA moves
+     - 200 mV
+     - 177.1 mV (fs 125 C 1.98 V), 61.3 mV
+     - worst of 20
+     - schematic
+     - array_header
+   * - header_droop, header_powerup, header_overlap, header_errors
+     - rail droop, power-up gap, overlap, checks
+     - 5%, 50 mV, 0 ns, 0
+     - 2.86%, 0.001 mV, 0, 0
+     - worst of 20
+     - schematic
+     - array_header
 
 Corners
 -------

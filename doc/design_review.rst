@@ -56,8 +56,15 @@ they could show. The plan was then fixed. A second reading of the plan added the
      - At 125 C a storage node's drain junctions leak about 20 times the body-biased subthreshold
        current, so a model without them misses DRV by 40 to 75 mV.
      - serious
-     - The model adds each node's junction current to the current balance.
-     - drv bench and model, not built yet (pending)
+     - The model adds each node's junction current to the current balance, with the cell's own
+       junction areas. On transistors the junctions lower DRV rather than raise it, because they
+       pull the low node below VSS and starve the opposite pull-down (tt 125 C, sample 1: 111.9
+       mV with the junctions, 133.6 mV with every junction area zeroed). Without the term the
+       model's highest DRV was 6 to 31 mV high. A fault that zeroes the junction areas cannot test
+       the model, because the model reads the same areas and follows it (error_mv stayed at 1.3
+       and 2.4 mV), so the planted fault ties the pull-down bodies to VSS instead.
+     - drv_model_error at ss, tt and ff at 125 C; the model test with and without the junction
+       term; the pulldown_body_on_vss fault
    * - R7
      - The CPU time of the whole-circuit benches at every corner exceeds the CI aim.
      - serious

@@ -143,3 +143,25 @@ Each entry is a failure met while the design was built, with its cause and its f
        time points, and its waveforms moved by at most 1.1 mV. The power deck starts from its
        initial conditions as the others do and steps up to 5 ns in its stopped-clock windows
        (standby_pct 16.28% at tt 27 C, against 16.47% from an operating point).
+   * - The drv bench's first transistor DRV search, one DC sweep of VDDA shared by 64 cells, had
+       many cells flip at exactly the same VDDA, and one sweep of a single cell took about 20 s.
+     - When one cell lost its state, ngspice's gmin stepping at that point knocked over cells
+       that still held. With ``ngbehavior=hsa``, which sign-off sets, one sweep took 17,108
+       Newton iterations against 1,261 without it.
+     - VDDA is ramped down in a transient, and the ramp is run again at half the rate. A cell's
+       DRV is kept only if its flip moves by no more than 1 mV. Against a 1 mV DC sweep of one
+       cell at a time, the ramp's flips came 0.2 to 1.3 mV lower (tt 125 C, q high).
+   * - DRV model, first attempt: error_mv at ss 125 C was 23.2 and 36.4 mV (two samples), over
+       the 25 mV limit (tt 10.5 and 12.4, ff 7.9 and 13.1 mV).
+     - The devices were fitted with Vgs and Vds from 0 to VRET. The pull-up's subthreshold slope
+       flattens above about 0.3 V at 125 C, so the fit overstated its current near DRV by up to
+       45% at ss.
+     - The fit region ends at VRET / 2, below which every DRV of the model lies. The bench fails
+       when a model DRV falls outside it.
+   * - DRV model, second attempt: error_mv at ss 125 C was 29.3 and 41.6 mV (tt 2.4 and 2.6, ff
+       1.8 and 2.3 mV).
+     - The model's search for the stable states began at -20 mV. At ss the low node of a cell
+       near DRV sits up to about 90 mV below VSS, pulled down by its junctions to PWA, so the
+       model lost the state early.
+     - The search reaches down to PWA. error_mv is now 4.7 and 5.8 mV at ss, 2.7 and 2.4 mV at
+       tt and 1.8 and 2.3 mV at ff (drv bench, schematic bitcell, 125 C).

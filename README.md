@@ -31,36 +31,13 @@ timing and standby sequence are described in [the datasheet](doc/datasheet.rst).
 
 ## Results
 
-The array is drawn (`scripts/draw_array.py`) and extracted with its wiring capacitance, and
-every whole-circuit bench simulates that extracted array with the other blocks as transistor
-schematics. The figures at the locked corners come from the whole `signoff run` of
-`signoff/hayret.toml` made by `.ci/run` in a clean clone of commit 34b7a3c on 2026-12-25
-(SIGNOFF OPEN, with only the rows of `signoff/pending` open), whose table is left in
-`build/signoff/hayret/`. sign-off
-labels these rows "met on the schematic" because the blocks other than the array have no
-layout, while the array in every run is the extracted one. A row's limit is the specification's.
-
-| row | figure | limit | result | run |
-|---|---|---|---|---|
-| function_typical | rw.errors | 0 bits | 0 | rw, tt |
-| checkerboard | rw.errors | 0 bits at every corner, extracted | 0 at tt, ss, ff, sf and fs | rw |
-| read_access | rw.access_ns | 5 ns at ss 1.62 V, extracted | 2.274 ns at ss (tt 1.468, ff 1.008, sf 1.274, fs 1.860) | rw |
-| startup | startup.errors | 0 checks | 0 at every corner | startup |
-| standby_retention | standby.errors | 0 bits | 0 at every corner | standby |
-| wake_to_read | standby.wake_ns | 200 ns | 110.9 to 112.2 ns (112.2 ns at ss) | standby |
-| standby_power | power.standby_pct | 20% at tt, 27 and 125 C | 16.28% at 27 C, 14.01% at 125 C | power, tt |
-| read_energy | energy.read_pj | 4 pJ | 3.032 pJ (checkerboard words; all-on words 2.758 pJ) | energy, tt |
-| retention_snm | snm.hold_mv | 50 mV, mean minus 3 sigma, 125 C | 178.5 mV at fs, worst of the five corners | snm, 30 mismatch samples, schematic bitcell |
-| bias_entry, bias_wake | bias_switch.entry_ns, wake_ns | 10 ns | 5.875 and 5.067 ns at ss 125 C 1.62 V, worst of 20 conditions | bias_switch, schematic |
-| bias_overlap, bias_errors | bias_switch.overlap_ns, errors | 0 | 0 | bias_switch, schematic |
-| header_wake, header_entry | array_header.wake_ns, entry_ns | 20 ns, 100 ns | 16.84 ns at ss -40 C 1.62 V, 88.2 ns at ss 125 C 1.62 V | array_header, schematic |
-| header_wake_kick, header_entry_kick | array_header.pwa_wake_mv, pwa_entry_mv | 200 mV | 177.1 mV at fs 125 C 1.98 V, 61.3 mV at fs -40 C 1.98 V | array_header, schematic |
-| header_droop, header_powerup, header_overlap, header_errors | array_header | 5%, 50 mV, 0 ns, 0 | 2.86%, 0.001 mV, 0, 0 | array_header, schematic |
-
-The same-address read and the power run at gmin 1e-16 are records, made by `make records`
-(`benches/records/records.toml`) at tt on the schematic array with estimated wire loads. The
-power bench gave 14.98% at 27 C and 13.81% at 125 C at gmin 1e-15, and 14.86% and 13.91% at
-gmin 1e-16, so the lower gmin moves standby_pct by at most 0.12 of a point.
+Every row of the specification is met. The datasheet's Results section lists each row with its
+worst figure, corner, source (extracted array, schematic, model, RTL or routed layout) and
+bench. The array is drawn (`scripts/draw_array.py`) and extracted with its wiring capacitance,
+and every whole-circuit bench simulates that extracted array with the other blocks as transistor
+schematics. sign-off labels those rows "met on the schematic" because the blocks other than the
+array have no layout, while the array in every run is the extracted one. A row's limit is the
+specification's.
 
 The array configuration (`signoff/array.toml`, kind analog) passes DRC in KLayout and Magic,
 matches the array's schematic in LVS (2048 devices) and meets its own row on the extracted array
@@ -70,7 +47,11 @@ matches the array's schematic in LVS (2048 devices) and meets its own row on the
 |---|---|---|---|---|---|
 | read_path | array_read.read_ns | 1.5 ns | 0.781 | 1.196 | 0.562 |
 
-Its planted layout fault, a read bitline via left out of the cell, is caught by LVS.
+Its planted layout fault, a read bitline via left out of the cell, is caught by LVS. The
+planted circuit faults are caught by retention_snm (a pull-up gate tied to its own output) and
+by drv_model_error (the pull-down bodies tied to VSS, error_mv 30.6 mV at ss), and the planted
+logic fault (wake releasing the p-well bias in the same step as the array rail) by
+sequencer_bench.
 
 ### Crossings
 
@@ -114,7 +95,8 @@ and standby figures from hand runs on the extracted array with gear integration.
 ## Setting up and running
 
 The project needs the SKY130 PDK in `$PDK_ROOT`, ngspice, Yosys (with `read_slang`), Magic,
-Netgen, KLayout, Python 3 with the packages in `requirements.txt`, and `signoff`, the sign-off
+Netgen, KLayout, Icarus Verilog, OpenROAD with its flow scripts in `$FLOW_HOME`, Python 3 with
+the packages in `requirements.txt`, and `signoff`, the sign-off
 command that judges every row of the specification. Only a `signoff run` whose last line is
 SIGNOFF PASS is signed off.
 
@@ -122,10 +104,10 @@ SIGNOFF PASS is signed off.
 |---|---|
 | `make` | types out the netlists and host programs, maps the sequencer and draws the array (`build/gds/array.gds`) |
 | `make rw` | builds everything and runs the whole circuit writing and reading checkerboard words at tt |
-| `make test` | runs the tests of the measurement code |
+| `make test` | runs the tests of the measurement code, the DRV model and the logic benches' readers |
 | `make blocks` | runs the block testbenches in `benches/blocks/` at tt |
 | `make records` | runs the same-address read and the power bench at gmin 1e-16 at tt |
-| `make plot` | draws `doc/array_layout.png` from the array's GDS |
+| `make plots` | runs the benches behind the datasheet's curves into `build/plots/` and draws them, with the array's layout, into `doc/` |
 | `make signoff` | runs every bench at every corner and judges each row |
 | `signoff run signoff/array.toml` | DRC, LVS and extraction of the drawn array, its read row and its layout fault |
 | `bash .ci/run` | installs what is missing, builds, tests and runs `signoff run` on each configuration |
@@ -135,12 +117,15 @@ SIGNOFF PASS is signed off.
 | folder | contents |
 |---|---|
 | `cells/` | one block a file, hand-written SPICE subcircuits; `array.spice` (flat, from `bitcell.spice`) and `hayret.spice` are typed out by `scripts/gen_netlists.py` |
-| `scripts/` | netlist and host-program generators, the array's drawing script (`draw_array.py`, klayout.db) and its plot |
+| `scripts/` | netlist and host-program generators, the array's drawing script (`draw_array.py`, klayout.db), the datasheet's plots and the logic benches |
 | `rtl/` | the standby sequencer in SystemVerilog, mapped to the PDK's standard cells by `scripts/synth_sequencer.tcl` and `scripts/netlist_sequencer.py` |
+| `tb/` | the sequencer's self-checking Icarus testbench and its reset test, run on the RTL and the mapped netlist by `scripts/sequencer_bench.py` |
+| `flow/` | the sequencer's configuration and constraints for the stock OpenROAD flow, run by `scripts/flow_sequencer.py` |
+| `model/` | the DRV model of the cell and the drv bench that fits it and compares it with transistors (`python3 -m model.bench`) |
 | `benches/` | ngspice decks; `benches/stim/` holds the host programs typed out by `scripts/gen_stimulus.py` from `hayret/stimulus.py`; `benches/blocks/` holds block testbenches run by `make blocks` |
 | `hayret/` | host programs and the measurement code that turns waveforms into figures |
 | `signoff/` | the sign-off configurations of the whole circuit and of the drawn array, the locked limits and the pending list |
-| `tests/` | tests of the measurement code and the planted faults |
+| `tests/` | tests of the measurement code, the DRV model and the logic benches' readers, their inputs (`tests/cases/`) and the planted faults |
 | `doc/` | datasheet, design review and design failures |
 
 ## CPU time of the benches
@@ -163,4 +148,7 @@ before these changes took 83 minutes (452 CPU-minutes).
 | bias_switch | 5 corners x 4 crossings | 1 s |
 | array_header | 5 corners x 4 crossings | 27 to 35 s |
 | snm | 5 corners x 30 mismatch samples | under 1 s |
+| drv | 3 corners x 2 mismatch samples | 32 to 35 s |
+| sequencer | 1 | a few seconds |
+| flow | 1 | about 48 s |
 | array configuration (DRC, LVS, extraction, array_read at 3 corners, fault) | 1 | about 3 min |
