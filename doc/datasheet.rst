@@ -273,25 +273,36 @@ unit devices.
      - model error
      - worst of 256, model
    * - ss
-     - 106.1 / 91.0 mV
-     - 110.8 / 96.8 mV
-     - 4.7 / 5.8 mV
-     - 112.9 / 129.7 mV
+     - 107.6 / 101.8 mV
+     - 111.7 / 106.6 mV
+     - 4.0 / 4.8 mV
+     - 117.1 / 133.1 mV
    * - tt
-     - 111.9 / 110.3 mV
-     - 114.6 / 112.8 mV
-     - 2.7 / 2.4 mV
-     - 122.6 / 130.3 mV
+     - 115.3 / 116.1 mV
+     - 118.4 / 119.0 mV
+     - 3.1 / 2.9 mV
+     - 124.0 / 133.5 mV
    * - ff
-     - 126.9 / 124.9 mV
-     - 128.7 / 127.2 mV
-     - 1.8 / 2.3 mV
-     - 157.3 / 152.1 mV
+     - 125.0 / 125.1 mV
+     - 128.0 / 128.3 mV
+     - 3.0 / 3.2 mV
+     - 134.2 / 137.0 mV
+   * - sf
+     - 195.6 / 220.3 mV
+     - 195.7 / 220.6 mV
+     - 0.1 / 0.3 mV
+     - 222.0 / 228.2 mV
+   * - fs
+     - 217.4 / 231.5 mV
+     - 220.3 / 234.6 mV
+     - 2.9 / 3.1 mV
+     - 235.7 / 248.7 mV
 
-Each cell gives two mismatch samples, separated by a slash (drv bench, ``make plots``). The
-model error is at most 5.8 mV against the 25 mV limit, and the worst of 256 cells is at most
-157.3 mV against 250 mV. VRET is 443 mV above the worst of 256. At ss, 13 of the 64 cells
-held both states to the end of the ramp and count as 0 mV.
+Each cell gives two mismatch samples, separated by a slash. The ss, tt and ff rows are the
+corners of the drv_model_error and drv_worst_of_256 rows (drv bench, ``make plots``). The sf
+and fs rows, where the latch is skewed, were run by hand with ``signoff sim`` on the same
+bitcell. The model error is at most 4.8 mV against the 25 mV limit, and the worst of 256 cells
+is at most 137.0 mV at the row corners and 248.7 mV at fs, against 250 mV.
 
 .. image:: drv_distribution.png
    :alt: DRV of the mismatch sample at ss, tt and ff, 125 C, transistors against the model
@@ -311,15 +322,22 @@ held both states to the end of the ramp and count as 0 mV.
      - 1.34 to 1.36
      - 13.1 mV
      - 3.8 pA
-   * - write access, nfet_01v8 0.42 / 0.15
-     - 1.18 to 1.38
-     - 56.3 mV
+   * - write access, nfet_01v8 0.42 / 0.25
+     - 1.39 to 1.42
+     - 31.1 mV
      - 2.6 pA
 
 The junctions lower DRV at 125 C. They pull the low node below VSS, by up to about 90 mV at
 ss, and so starve the opposite pull-down. With every junction area of the cell set to zero, the
 highest DRV of the first tt sample rose from 111.9 to 133.6 mV on transistors. A model without
-the junction term put the highest DRV 6 to 31 mV too high.
+the junction term put the highest DRV 6 to 31 mV too high. These two figures were taken with
+the write access devices at minimum length (0.15 um).
+
+The write access devices are longer than minimum (0.25 um). At minimum length the fast NMOS of
+sf leaked each high node to its bitline against the slow pull-up, and the model's worst of 256
+cells at sf was 264.2 mV. With the access devices' offsets set to the tt mean, the same fit gave
+164.6 mV, so the access devices, not the latch, set that tail. At 0.25 um the write at fs -40 C
+1.62 V still pulls q through half of VDD in 66 ps.
 
 Changes from the 90 nm study
 ----------------------------
@@ -335,7 +353,7 @@ assumptions was checked against SKY130 and carried over or changed.
      - HAYRET, SKY130
    * - subthreshold slope factor n
      - 1.5
-     - 1.34 to 1.39 for the latch devices at 125 C (drv bench fit)
+     - 1.34 to 1.44 for the latch devices at 125 C (drv bench fit, five corners)
    * - DRV limit of a matched cell, Eq. 5
      - 50 mV
      - 58.6 mV at 125 C, 44 mV at 27 C with the same n
@@ -353,10 +371,10 @@ assumptions was checked against SKY130 and carried over or changed.
      - 2 times minimum (0.30 um) at the minimum cell's W/L
    * - standby rail
      - 270 mV, worst DRV plus 100 mV
-     - 0.6 V, worst of 256 from the model 157.3 mV
+     - 0.6 V, worst of 256 from the model 137.0 mV (248.7 mV at fs)
    * - threshold mismatch
      - 20% local variation
-     - 12.5 and 13.1 mV sigma for the latch devices, 56.3 mV for the access device
+     - 12.5 and 13.1 mV sigma for the latch devices, 31.1 mV for the access device
 
 The first change is n. Eq. 5 gives DRV = 2 vT ln(1 + n) for a cell without mismatch, access
 leakage or P/N imbalance. The study took n = 1.5 and found 50 mV. The long latch devices of
@@ -378,9 +396,10 @@ used. PMOS body bias is not used, because the pull-up n-wells share the array ra
 
 The fourth change is the latch length. The study's array A7, at 1.5 times the standard length,
 lowered the worst-case DRV by 50 mV. Here the pull-ups and pull-downs are twice the minimum
-length at the W/L of a minimum cell, which sets their threshold sigma near 13 mV, against
-56 mV for the minimum-length access devices. With VRET at 0.6 V the worst of 256 cells leaves
-443 mV of margin, where the study ran its rail 100 mV above the worst cell.
+length at the W/L of a minimum cell, which sets their threshold sigma near 13 mV, and the
+access devices are 0.25 um long, which sets theirs at 31 mV. With VRET at 0.6 V the worst of
+256 cells leaves 351 mV of margin at fs and 463 mV at the row corners, where the study ran its
+rail 100 mV above the worst cell.
 
 Sequencer logic
 ---------------
@@ -505,14 +524,14 @@ the bias switch and the array header are judged at every process corner and ever
    * - drv_model_error
      - highest DRV of 32 cells, model against transistors, 125 C
      - 25 mV
-     - 5.8 mV (tt 2.7, ff 2.3)
+     - 4.8 mV (tt 3.1, ff 3.2)
      - ss
      - schematic bitcell and model
      - drv
    * - drv_worst_of_256
      - worst DRV of 256 cells, 125 C (stretch)
      - 250 mV
-     - 157.3 mV (ss 129.7, tt 130.3)
+     - 137.0 mV (ss 133.1, tt 133.5)
      - ff
      - model
      - drv

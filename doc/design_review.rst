@@ -59,12 +59,13 @@ they could show. The plan was then fixed. A second reading of the plan added the
      - The model adds each node's junction current to the current balance, with the cell's own
        junction areas. On transistors the junctions lower DRV rather than raise it, because they
        pull the low node below VSS and starve the opposite pull-down (tt 125 C, sample 1: 111.9
-       mV with the junctions, 133.6 mV with every junction area zeroed). Without the term the
-       model's highest DRV was 6 to 31 mV high. A fault that zeroes the junction areas cannot test
-       the model, because the model reads the same areas and follows it (error_mv stayed at 1.3
-       and 2.4 mV), so the planted fault ties the pull-down bodies to VSS instead.
+       mV with the junctions, 133.6 mV with every junction area zeroed, both with the write
+       access devices at minimum length). Without the term the model's highest DRV was 6 to 31
+       mV high. A fault that zeroes the junction areas cannot test the model, because the model
+       reads the same areas and follows it (error_mv stayed at 1.3 and 2.4 mV), so the planted
+       fault ties the bodies of each latch half's nfets to VSS instead.
      - drv_model_error at ss, tt and ff at 125 C; the model test with and without the junction
-       term; the pulldown_body_on_vss fault
+       term; the half_bodies_on_vss fault
    * - R7
      - The CPU time of the whole-circuit benches at every corner exceeds the CI aim.
      - serious

@@ -97,7 +97,7 @@ def draw_half(paint, left, output_end):
     box("li", left + 0.20, 0.27, left + 0.37, 0.60)
 
     # write access gate, contacted on the right and taken to the write wordline
-    box("poly", left + 0.64, 1.085, left + 1.63, 1.235)
+    box("poly", left + 0.64, 0.985, left + 1.63, 1.235)
     box("poly", left + 1.30, 1.15, left + 1.63, 1.42)
     paint.square("licon", left + 1.38, 1.20)
     box("npc", left + 1.28, 1.10, left + 1.65, 1.47)

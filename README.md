@@ -45,11 +45,12 @@ matches the array's schematic in LVS (2048 devices) and meets its own row on the
 
 | row | figure | limit | tt | ss | ff |
 |---|---|---|---|---|---|
-| read_path | array_read.read_ns | 1.5 ns | 0.781 | 1.196 | 0.562 |
+| read_path | array_read.read_ns | 1.5 ns | 0.781 | 1.196 | 0.561 |
 
 Its planted layout fault, a read bitline via left out of the cell, is caught by LVS. The
 planted circuit faults are caught by retention_snm (a pull-up gate tied to its own output) and
-by drv_model_error (the pull-down bodies tied to VSS, error_mv 30.6 mV at ss), and the planted
+by drv_model_error (the nfet bodies of each latch half tied to VSS, error_mv 36.2 to 58.3 mV at
+ss, tt and ff), and the planted
 logic fault (wake releasing the p-well bias in the same step as the array rail) by
 sequencer_bench.
 
