@@ -298,7 +298,7 @@ unit devices.
      - 2.9 / 3.1 mV
      - 235.7 / 248.7 mV
 
-Each cell gives two mismatch samples, separated by a slash. The ss, tt and ff rows are the
+Each corner gives two mismatch samples, separated by a slash. The ss, tt and ff rows are the
 corners of the drv_model_error and drv_worst_of_256 rows (drv bench, ``make plots``). The sf
 and fs rows, where the latch is skewed, were run by hand with ``signoff sim`` on the same
 bitcell. The model error is at most 4.8 mV against the 25 mV limit, and the worst of 256 cells
@@ -383,9 +383,9 @@ enters through vT as well as through n. The model therefore fits n at each corne
 devices instead of taking the study's value.
 
 The second change is junction leakage. The study's derivation keeps subthreshold current only.
-At 125 C the reverse-biased diffusions of SKY130 leak picoamperes at each storage node, while
-the body-biased channels near DRV carry far less, so the junctions decide where the low node
-sits. The model adds them to the balance, with the cell's own junction areas.
+At 125 C the reverse-biased diffusions of SKY130 leak 2 to 4 pA each, enough to pull the low
+node of a cell near DRV below VSS, which moves DRV by tens of millivolts. The model adds them
+to the balance, with the cell's own junction areas.
 
 The third change is the body-bias range. The study reached its bias through a separate body
 grid at no area cost. In SKY130 an NMOS body can only go below VSS inside a deep n-well pocket,
