@@ -99,7 +99,7 @@ a clk rise, the access runs while clk is low, and the host captures q at the nex
      - 1.5 ns
      - every bench, through kit buffers
    * - read access, clk fall to the last q bit at 50%
-     - 2.274 ns at most (limit 5 ns)
+     - 2.276 ns at most (limit 5 ns)
      - rw bench, ss 125 C 1.62 V, extracted array
    * - first valid read after wake
      - 112.2 ns at most (limit 200 ns)
@@ -185,8 +185,8 @@ time in each pair. ready rises on the third clk rise after rst_n is released.
 Standby power
 -------------
 
-Standby power is the sum of the magnitudes of V I over the vdd, vret and vnb pins, averaged with the clock
-stopped after asleep. Idle power is the same sum with the macro active at 1.8 V and the clock
+Standby power is the sum of the magnitudes of V I over the vdd, vret and vnb pins, averaged
+with the clock stopped after asleep. Idle power is the same sum with the macro active at 1.8 V and the clock
 stopped. Each window is the second half of its hold, and the power bench rejects a window
 whose rails are off their pins, whose rails are still moving, or whose pin power changes by
 more than 10% between its first and last quarter.
@@ -200,33 +200,34 @@ more than 10% between its first and last quarter.
      - standby over idle
      - vdd / vret / vnb share of standby
    * - 27 C
-     - 85.7 nW
+     - 85.8 nW
      - 14.0 nW
-     - 16.28%
-     - 88.5 / 3.5 / 8.0%
+     - 16.25%
+     - 88.6 / 3.5 / 7.9%
    * - 85 C
-     - 1,791 nW
+     - 1,793 nW
      - 246 nW
-     - 13.73%
+     - 13.72%
      - 99.0 / 0.0 / 1.0%
    * - 125 C
-     - 8,581 nW
-     - 1,203 nW
-     - 14.01%
+     - 8,591 nW
+     - 1,202 nW
+     - 13.99%
      - 97.2 / 1.7 / 1.1%
 
 These are from the power bench at tt and 1.8 V on the extracted array (``make plots``, the 27
 and 125 C runs identical to those of the standby_power row). Most of standby power is drawn
-from vdd, which feeds the always-on sequencer, the gate drivers and the two headers. With gmin lowered from 1e-15 to 1e-16 the ratio moved by at most 0.12 of a point (a
-record run by ``make records`` on the schematic array with estimated wire loads).
+from vdd, which feeds the always-on sequencer, the gate drivers and the two headers. With gmin
+lowered from 1e-15 to 1e-16 the ratio did not move (16.25% and 13.99%, a record run by ``make
+records`` on the extracted array).
 
 .. image:: power_temperature.png
    :alt: idle and standby power against temperature at tt, with the ratio at each point
 
 At -40 C the bench gives no figure. Its windows open 0.5 us after each hold begins, and at
 -40 C the leakage-limited nodes are still settling then, so the standby pin currents fell like
-1/t across the window (from 53 to 30 nW between its first and last quarter) and the bench
-rejects it. Standby power at -40 C is not specified, and a longer hold was not run.
+1/t across the window (from 53 to 30 nW between its first and last quarter, in a run made
+before the write access devices were lengthened) and the bench rejects it. Standby power at -40 C is not specified, and a longer hold was not run.
 
 Data retention
 --------------
@@ -406,7 +407,11 @@ Sequencer logic
 
 The standby sequencer is the only logic. It is written in SystemVerilog (``rtl/sequencer.sv``),
 mapped by Yosys to sky130_fd_sc_hd cells, and simulated as the kit's transistor netlists in the
-whole-circuit benches.
+whole-circuit benches. The SPICE netlist is typed out from the mapped Verilog by
+``scripts/netlist_sequencer.py`` rather than by Yosys's ``write_spice``, which writes each
+instance's ports in the order of the Liberty or Verilog cell. The kit's SPICE cells list them
+in another order (CLK D RESET_B VGND VNB VPB VPWR Q for dfrtp_1, against Q CLK D RESET_B VPWR
+VGND VPB VNB in its Verilog model).
 
 .. list-table::
    :header-rows: 1
@@ -441,10 +446,9 @@ Results
 
 Every row of the specification is listed with its worst figure, the corner where it occurs,
 what was simulated and the bench. The whole-circuit benches simulate the extracted array with
-every other block as a transistor schematic. The figures of the whole-circuit, snm, bias_switch
-and array_header rows come from the whole ``signoff run`` of ``signoff/hayret.toml`` made by
-``.ci/run`` in a clean clone of commit d6d85cb. The drv, sequencer and flow figures come from
-``signoff sim`` of those benches (``make plots`` keeps the drv runs). The project's own rows on
+every other block as a transistor schematic. Every figure comes from the whole ``signoff run``
+of ``signoff/hayret.toml`` made by ``.ci/run`` in a clean clone of commit 68db930 (SIGNOFF
+PASS), with ``../shared`` beside it and an empty HOME. The project's own rows on
 the bias switch and the array header are judged at every process corner and every crossing of
 -40 and 125 C with 1.62 and 1.98 V (20 conditions).
 
@@ -475,7 +479,7 @@ the bias switch and the array header are judged at every process corner and ever
    * - read_access
      - clk fall to the last q bit, 1.62 V
      - 5 ns
-     - 2.274 ns (tt 1.468, ff 1.008, sf 1.274, fs 1.860)
+     - 2.276 ns (tt 1.470, ff 1.009, sf 1.275, fs 1.861)
      - ss
      - extracted array
      - rw
@@ -510,14 +514,14 @@ the bias switch and the array header are judged at every process corner and ever
    * - standby_power
      - standby over idle power, clock stopped
      - 20%
-     - 16.28% at 27 C, 14.01% at 125 C
+     - 16.25% at 27 C, 13.99% at 125 C
      - tt
      - extracted array
      - power
    * - read_energy
      - energy from all supplies per word read
      - 4 pJ
-     - 3.032 pJ
+     - 3.030 pJ
      - tt
      - extracted array
      - energy

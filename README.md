@@ -83,6 +83,12 @@ the decks with KLU described under CPU time, and the rw bench, run again with th
 1.62 V crossings, gave the same errors and read access times as the table. The empty cells of the whole-circuit rows were not
 run.
 
+The crossing runs above were made with the write access devices at minimum length. After
+they were lengthened to 0.25 um, the rw bench was run again at fs -40 C 1.62 V, the locked
+corner where a write is hardest, and at sf -40 C 1.62 V, with 0 errors and 1.861 and 1.85 ns.
+The other crossing runs were not repeated. The drv bench, whose rows name ss, tt and ff, was
+also run at sf and fs at 125 C, where the latch is skewed (the datasheet gives the figures).
+
 The bias switch failed at first (1.4 us entry at ss -40 C 1.62 V and about 30 us at sf -40 C
 1.62 V), the array header's wake missed its 20 ns step at ss and sf -40 C 1.62 V, and the
 whole circuit misread its first word at sf -40 C 1.62 V through a numerical event in the
@@ -131,25 +137,27 @@ SIGNOFF PASS is signed off.
 
 ## CPU time of the benches
 
-The whole `.ci/run` took 34.5 minutes on 8 cores (166 CPU-minutes) in the run above. Most of it
-is the 18 whole-circuit runs, six at once because each holds about 3.1 GB. With ngspice's
-default solver six at once ran each about 1.8 times slower than one alone, because they share
-memory bandwidth. With KLU the rw deck took 4.5 min alone at tt and 4.3 to 6.1 min six at once.
-The whole-circuit decks solve with KLU (`doc/failures.rst` gives the timing that led to it), and the power deck
-starts from initial conditions and steps up to 5 ns in its stopped-clock windows. The run
-before these changes took 83 minutes (452 CPU-minutes).
+The whole `.ci/run` took 35.7 minutes on 8 cores in the run of commit 68db930 (about 165
+CPU-minutes). Most of it is the 18 whole-circuit runs, six at once because each holds about
+3.1 GB. With ngspice's default solver six at once ran each about 1.8 times slower than one
+alone, because they share memory bandwidth. With KLU the rw deck took 4.5 min alone at tt and
+4.0 to 5.9 min six at once. The whole-circuit decks solve with KLU (`doc/failures.rst` gives
+the timing that led to it), and the power deck starts from initial conditions and steps up to
+5 ns in its stopped-clock windows. The run before these changes took 83 minutes (452
+CPU-minutes).
 
 | bench | runs | wall time of one run, six at once |
 |---|---|---|
-| rw | 5 corners | 4.3 to 6.1 min |
-| startup | 5 corners | 8.7 to 11.2 min |
-| standby | 5 corners | 9.4 to 13.5 min |
-| power | 2 (27 and 125 C) | 2.8 and 6.9 min |
-| energy | 1 | 12.6 min |
+| rw | 5 corners | 4.0 to 5.9 min |
+| startup | 5 corners | 8.7 to 11.3 min |
+| standby | 5 corners | 9.1 to 13.8 min |
+| power | 2 (27 and 125 C) | 3.1 and 3.3 min |
+| energy | 1 | 14.0 min |
 | bias_switch | 5 corners x 4 crossings | 1 s |
-| array_header | 5 corners x 4 crossings | 27 to 35 s |
+| array_header | 5 corners x 4 crossings | 24 to 32 s |
 | snm | 5 corners x 30 mismatch samples | under 1 s |
-| drv | 3 corners x 2 mismatch samples | 32 to 35 s |
-| sequencer | 1 | a few seconds |
-| flow | 1 | about 48 s |
+| drv | 3 corners x 2 mismatch samples | 35 to 39 s |
+| sequencer | 1 | under 1 s |
+| flow | 1 | 52 s |
+| planted faults (snm, drv at 3 corners x 2 samples, sequencer) | 3 | 88 s in all |
 | array configuration (DRC, LVS, extraction, array_read at 3 corners, fault) | 1 | about 3 min |
