@@ -86,7 +86,8 @@ run.
 The crossing runs above were made with the write access devices at minimum length. After
 they were lengthened to 0.25 um, the rw bench was run again at fs -40 C 1.62 V, the locked
 corner where a write is hardest, and at sf -40 C 1.62 V, with 0 errors and 1.861 and 1.85 ns.
-The other crossing runs were not repeated. The drv bench, whose rows name ss, tt and ff, was
+The standby bench at ss -40 C 1.62 V (0 errors, wake 112.28 ns) and the startup bench at sf
+-40 C 1.62 V (0 errors) were also run again. The other crossing runs were not repeated. The drv bench, whose rows name ss, tt and ff, was
 also run at sf and fs at 125 C, where the latch is skewed (the datasheet gives the figures).
 
 The bias switch failed at first (1.4 us entry at ss -40 C 1.62 V and about 30 us at sf -40 C
