@@ -61,6 +61,9 @@ module sequencer_tb;
   int failures;
   integer seed;
 
+  // model state and sleep request at each check, {request, state}
+  bit visited [0:1023];
+
   function automatic logic [8:0] control(input int position);
     return 9'd1 << position;
   endfunction
@@ -133,6 +136,7 @@ module sequencer_tb;
     logic [8:0] changed;
     int groups;
     checks++;
+    visited[{sleep === 1'b1, expected}] = 1;
     for (int position = 0; position < 9; position++)
       if (outputs[position] !== expected[position])
         fail($sformatf("%s is %b, model %b", name_of(position), outputs[position],
@@ -184,6 +188,37 @@ module sequencer_tb;
       end
     end
     #(LAUNCH);
+  endtask
+
+  // coverage of the step table
+  // A stimulus that never leaves some steps would pass with every check met, so each state
+  // that the model can reach from reset must have been checked under both sleep levels.
+  task automatic check_coverage();
+    logic [8:0] queue [0:511];
+    bit known [0:511];
+    int head;
+    int tail;
+    logic [8:0] state;
+    logic [8:0] next;
+    head = 0;
+    tail = 1;
+    queue[0] = RESET;
+    known[RESET] = 1;
+    while (head < tail) begin
+      state = queue[head];
+      head++;
+      for (int request = 0; request < 2; request++) begin
+        if (!visited[{request[0], state}])
+          fail($sformatf("state %b never checked with sleep %0d", state, request));
+        next = next_state(state, request[0], 3);
+        if (!known[next]) begin
+          known[next] = 1;
+          queue[tail] = next;
+          tail++;
+        end
+      end
+    end
+    $display("sequencer_tb: %0d states of the step table checked under both sleep levels", tail);
   endtask
 
   task automatic run(input int count, input logic request);
@@ -306,6 +341,7 @@ module sequencer_tb;
         run(1, request);
     end
     until_active();
+    check_coverage();
 
     $display("sequencer_tb: %0d checks, %0d failures", checks, failures);
     $display("sequencer_tb: end");

@@ -1,4 +1,5 @@
 import importlib.util
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -37,3 +38,23 @@ def test_missing_log_is_refused():
 def test_summary_of_another_bench_is_refused():
     with pytest.raises(bench.BenchError, match="did not reach its end"):
         bench.parse(CASES / "sequencer_reset_tb.log", "sequencer_tb")
+
+
+def test_bench_that_checked_nothing_is_refused():
+    with pytest.raises(bench.BenchError, match="checked nothing"):
+        bench.parse(CASES / "sequencer_tb_nothing_checked.log", "sequencer_tb")
+
+
+def test_stimulus_that_never_leaves_active_fails_on_coverage(tmp_path):
+    """Every check is met when the stimulus never raises sleep, so coverage must fail it."""
+    text = (ROOT / "tb/sequencer_tb.sv").read_text()
+    start = text.index("    // entry, with the clock stopped after each step")
+    stop = text.index("    check_coverage();")
+    (tmp_path / "sequencer_tb.sv").write_text(text[:start] + "    run(20, 1'b0);\n" + text[stop:])
+    compiled = tmp_path / "sequencer_tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(compiled), str(tmp_path / "sequencer_tb.sv"),
+                    str(ROOT / "rtl/sequencer.sv")], check=True)
+    log = tmp_path / "sequencer_tb.log"
+    log.write_text(subprocess.run(["vvp", "-n", str(compiled)], check=True, capture_output=True,
+                                  text=True).stdout)
+    assert bench.parse(log, "sequencer_tb") == 16
