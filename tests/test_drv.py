@@ -263,3 +263,44 @@ def test_model_refuses_a_cell_that_cannot_hold_at_vret():
     offsets["true"]["pull_down"][:] = -0.2
     with pytest.raises(ModelError):
         tt_125c().drv(offsets, VRET)
+
+
+# ramp rate
+
+def lagging_ramps(lag, count=2):
+    """Flips from ramps whose lag below the true DRV is lag times the ramp rate, so each halving
+    of the rate halves the lag, with one set of offsets for every run."""
+    truth = np.array([0.12, 0.08][:count])
+
+    def ramp_flips(folder, header, netlist, bitcell, rails, count, state, ramp):
+        return truth - lag * transistors.RAMP / ramp, np.arange(count * 6, dtype=float)
+    return truth, ramp_flips
+
+
+def test_run_cells_keeps_the_flips_once_halving_the_rate_moves_them_less_than_settled(monkeypatch):
+    truth, ramp_flips = lagging_ramps(lag=1.5e-3)
+    monkeypatch.setattr(transistors, "ramp_flips", ramp_flips)
+    bitcell = read_bitcell(ROOT / "cells" / "bitcell.spice")
+    drv, flips, _ = transistors.run_cells(None, None, None, bitcell, None, 2)
+    assert drv == pytest.approx(truth - 0.75e-3, abs=1e-9)
+    assert np.all(drv < truth)
+
+
+def test_run_cells_fails_when_the_flips_keep_moving_with_the_rate(monkeypatch):
+    _, ramp_flips = lagging_ramps(lag=0.05)
+    monkeypatch.setattr(transistors, "ramp_flips", ramp_flips)
+    bitcell = read_bitcell(ROOT / "cells" / "bitcell.spice")
+    with pytest.raises(ngspice.SimulationError, match="still move"):
+        transistors.run_cells(None, None, None, bitcell, None, 2)
+
+
+def test_run_cells_fails_when_the_two_states_draw_different_offsets(monkeypatch):
+    _, settled = lagging_ramps(lag=0.0)
+
+    def ramp_flips(folder, header, netlist, bitcell, rails, count, state, ramp):
+        flips, offsets = settled(folder, header, netlist, bitcell, rails, count, state, ramp)
+        return flips, offsets + (state < 0)
+    monkeypatch.setattr(transistors, "ramp_flips", ramp_flips)
+    bitcell = read_bitcell(ROOT / "cells" / "bitcell.spice")
+    with pytest.raises(ngspice.SimulationError, match="different threshold offsets"):
+        transistors.run_cells(None, None, None, bitcell, None, 2)

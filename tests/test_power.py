@@ -15,7 +15,8 @@ STANDBY = {"i_vdd": -10e-9, "i_vret": -10e-9, "i_vnb": 10e-9}
 
 def synthetic(retained=True, settling=0.0):
     """A power run with flat rails and currents in each window, or with standby never entered,
-    or with standby currents still falling like 1/t, by settling times their level at 1 us."""
+    or with standby currents still moving like 1/t, by settling times their level at 1 us
+    (falling when positive, rising when negative)."""
     program = stimulus.power_program()
     time = np.arange(0, program.end(), STEP)
     sleep = stimulus.clock_rise(program.marks["idle"][1])
@@ -45,8 +46,9 @@ def test_run_that_never_entered_standby_fails(run):
         post.power()
 
 
-def test_window_with_currents_still_falling_fails(run):
-    write(run / "power.txt", *synthetic(settling=1.0))
+@pytest.mark.parametrize("settling", [1.0, -0.3])
+def test_window_with_currents_still_moving_fails(run, settling):
+    write(run / "power.txt", *synthetic(settling=settling))
     with pytest.raises(MeasureError, match="standby window: pin power moved"):
         post.power()
 
