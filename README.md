@@ -69,6 +69,7 @@ every corner). The other runs were made by hand with `signoff sim ... --corner P
 | array, extracted | array_read, read_ns | 1.216 | 0.770 | 1.024 | 0.947 | 0.648 |
 | pocket | pocket testbench, errors (own card against the PDK's, current balance) | 0 | 0 | 0 | 0 | (no VDD in the bench) |
 | bitcell | snm at VRET, mean - 3 sigma of 30 samples, mV | 121.8 | 229.9 | 178.5 | 74.4 | (no VDD in the bench) |
+| bitcell | drv, error_mv / worst256_mv, 2 samples, schematic | not measured | not measured | 3.2 / 137.0 | 3.1 / 248.7 | (no VDD in the bench) |
 | sequencer | sequencer testbench, errors | 0 | 0 | 0 | 0 | 0 |
 | whole circuit | rw, errors / read access ns, extracted array | 0 / 2.37 | 0 / 1.437 | 0 / 1.871 | 0 / 1.846 | 0 / 1.205 |
 | whole circuit | standby, errors / wake ns, extracted array | 0 / 112.28 | | | | |
@@ -86,8 +87,13 @@ run.
 The crossing runs above were made with the write access devices at minimum length. After
 they were lengthened to 0.25 um, the rw bench was run again at fs -40 C 1.62 V, the locked
 corner where a write is hardest, and at sf -40 C 1.62 V, with 0 errors and 1.861 and 1.85 ns.
-The standby bench at ss -40 C 1.62 V (0 errors, wake 112.28 ns) and the startup bench at sf
--40 C 1.62 V (0 errors) were also run again. The other crossing runs were not repeated. The drv bench, whose rows name ss, tt and ff, was
+The standby bench at ss -40 C 1.62 V (0 errors, wake 112.28 ns), the startup bench at sf
+-40 C 1.62 V (0 errors), and the snm and array_read benches at all four 1.62 V crossings were
+also run again, and snm and array_read gave the figures of the table. The drv bench has its
+rows at 125 C. At -40 C it fails its own check, because the flips of its VDDA ramp still moved
+by more than 1 mV after four halvings of the ramp rate (to a 19.2 s ramp): the leakage that
+moves the storage nodes is too small there for a transient ramp. The bias switch, array
+header and the other rw crossings were not repeated. The drv bench, whose rows name ss, tt and ff, was
 also run at sf and fs at 125 C, where the latch is skewed (the datasheet gives the figures).
 
 The bias switch failed at first (1.4 us entry at ss -40 C 1.62 V and about 30 us at sf -40 C
