@@ -66,10 +66,10 @@ every corner). The other runs were made by hand with `signoff sim ... --corner P
 |---|---|---|---|---|---|---|
 | bias switch | bias_switch, entry / wake ns | 4.70 / 4.07 | 4.32 / 3.71 | 5.58 / 4.77 | 3.87 / 3.44 | 2.61 / 2.30 |
 | array header | array_header, wake ns / wake kick mV | 16.84 / 48.9 | 8.93 / 105.5 | 11.05 / 123.6 | 14.06 / 41.5 | 8.07 / 77.8 |
-| array, extracted | array_read, read_ns | 1.216 | 0.770 | 1.024 | 0.947 | 0.648 |
+| array, extracted | array_read, read_ns | 1.216 | 0.770 | 1.024 | 0.946 | 0.648 |
 | pocket | pocket testbench, errors (own card against the PDK's, current balance) | 0 | 0 | 0 | 0 | (no VDD in the bench) |
 | bitcell | snm at VRET, mean - 3 sigma of 30 samples, mV | 121.8 | 229.9 | 178.5 | 74.4 | (no VDD in the bench) |
-| bitcell | drv, error_mv / worst256_mv, 2 samples, schematic | not measured | not measured | 3.2 / 137.0 | 3.1 / 248.7 | (no VDD in the bench) |
+| bitcell | drv, error_mv / worst256_mv, 2 samples, schematic | not measured | 3.2 / 137.0 | 3.1 / 248.7 | not measured | (no VDD in the bench) |
 | sequencer | sequencer testbench, errors | 0 | 0 | 0 | 0 | 0 |
 | whole circuit | rw, errors / read access ns, extracted array | 0 / 2.37 | 0 / 1.437 | 0 / 1.871 | 0 / 1.846 | 0 / 1.205 |
 | whole circuit | standby, errors / wake ns, extracted array | 0 / 112.28 | | | | |
