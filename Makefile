@@ -29,8 +29,8 @@ build/rtl/sequencer.spice: build/rtl/sequencer.v scripts/netlist_sequencer.py
 
 layout: build/gds/array.gds
 
-build/gds/array.gds: scripts/draw_array.py
-	$(LAYOUT_PYTHON) scripts/draw_array.py -o $@
+build/gds/array.gds: layout/array.py
+	$(LAYOUT_PYTHON) layout/array.py -o $@
 
 # datasheet curves, from runs made outside ci
 plots: doc/array_layout.png doc/hold_butterfly.png doc/power_temperature.png \
@@ -63,7 +63,7 @@ doc/drv_distribution.png: build/plots/drv/spec/table.md scripts/plot_datasheet.p
 # lower left corner: two by two cells, the pocket's edge and the supply straps
 
 doc/array_layout.png: build/gds/array.gds scripts/plot_layout.py
-	$(LAYOUT_PYTHON) scripts/plot_layout.py $< -o $@ --window -3.8 -3.0 14.2 6.94 --width 1000
+	$(LAYOUT_PYTHON) scripts/plot_layout.py $< -o $@ --window -3.8 -3.8 7.6 8.6 --width 1000
 
 test:
 	$(PYTHON) -m pytest -q tests

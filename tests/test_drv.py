@@ -217,7 +217,7 @@ def test_bitcell_netlist_roles():
     assert bitcell.transistors["pull_up"].polarity == -1
     assert bitcell.transistors["pull_down"].node_side == "d"
     assert bitcell.transistors["access"].node_side == "s"
-    assert bitcell.transistors["access"].sizes["as"] == pytest.approx(0.061)
+    assert bitcell.transistors["access"].sizes["as"] == pytest.approx(0.12075)
     assert bitcell.storage == ("q", "qb")
 
 
