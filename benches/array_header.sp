@@ -1,4 +1,4 @@
-array_header: power-up, write droop, standby entry and wake into the array load
+array_header: power-up, write droop, standby entry, a one-cycle wake and re-entry, and wake into the array load
 
 * supplies
 vvss vss 0 0
@@ -9,7 +9,11 @@ rret retsrc vret 1
 vnb vnb vss {vnb}
 
 * ret from a 1 kohm source
-vctl ctl vss pwl(0 0 1200n 0 1200.2n {vdd} 4200n {vdd} 4200.2n 0)
+* a one-cycle wake at 2000 ns re-enters with bias still high, as the sequencer
+* does when sleep returns at the next step
+vctl ctl vss pwl(0 0 1200n 0 1200.2n {vdd}
++ 2000n {vdd} 2000.2n 0 2020n 0 2020.2n {vdd}
++ 4200n {vdd} 4200.2n 0)
 rctl ctl ret 1k
 
 xdut ret vdda vdd vss vret array_header
@@ -37,16 +41,29 @@ iwrite vdda vss pwl(0 0
 
 .option gmin=1e-15 method=gear
 
+* known start
+* uic skips the operating point, which at ff -40 c came only from the
+* transient fallback with the bias switch interlock near mid-rail. nodes not
+* listed start at 0 v with vdd, so the header latch starts unpowered
+* the rails start at their sources' values, because a step on vnb at the first
+* point drives the bias switch nodes below vnb
 * the well floats until vdd is up, so it starts at the wrong rail
-.ic v(pwa)={vnb}
-.tran 20p 4360n 0 50p
+.ic v(vnb)={vnb} v(retsrc)={vret} v(vret)={vret} v(pwa)={vnb}
+.ic v(xdut.main_on)=0 v(xdut.main_off)=0
+
+* bias switch latches as bias low leaves them, with vnb below a vdd still at 0 v
+.ic v(xbias.shifted)={vnb} v(xbias.shifted_n)=0 v(xbias.cut_1)={vnb} v(xbias.cut_2)={vnb}
+.ic v(xbias.nor_s)=0 v(xbias.drive_s)={vnb} v(xbias.gate_s)=0
+.ic v(xbias.nor_n)={vnb} v(xbias.drive_n)=0 v(xbias.gate_n)={vnb}
+
+.tran 20p 4360n 0 50p uic
 .csparam vsup={vdd}
 .csparam rail_vnb={vnb}
 .csparam rail_vret={vret}
 
 .control
 set num_threads=1
-save vdd vdda pwa ret
+save vdd vdda pwa ret vretsrc#branch
 + @m.xdut.xhw.msky130_fd_pr__pfet_01v8_hvt[id]
 + @m.xdut.xhm.msky130_fd_pr__pfet_01v8_hvt[id]
 + @m.xdut.xrs.msky130_fd_pr__nfet_01v8[id]
@@ -56,6 +73,7 @@ let errors = 0
 let half = vsup / 2
 let drop = v(vdd) - v(vdda)
 let from_vnb = abs(v(pwa) - rail_vnb)
+let sink = i(vretsrc)
 
 * a failed measure keeps these values, which fail
 let t_entry = 0
@@ -68,9 +86,14 @@ let drop_before = 1
 let drop_after = 1
 let vdda_up = 0
 let vdd_up = 1
+let t_reentry = 0
+let t_resettle = 1
+let kick_reentry = 1
+let sink_entry = -1
+let sink_reentry = -1
 
 meas tran t_entry when v(ret)=half rise=1
-meas tran t_wake when v(ret)=half fall=1
+meas tran t_wake when v(ret)=half fall=2
 
 * wake, ret falling to vdda within 50 mv of vdd
 meas tran t_near when drop=0.05 fall=last from=4200n to=4238n
@@ -84,6 +107,19 @@ meas tran t_settle when v(vdda)=settle_level fall=last from=1200n to=1600n
 let entry_ns = (t_settle - t_entry) * 1e9
 meas tran kick_entry max from_vnb from=1200n to=1400n
 let pwa_entry_mv = kick_entry * 1e3
+
+* re-entry after the one-cycle wake, judged as the entry
+meas tran t_reentry when v(ret)=half rise=2
+meas tran t_resettle when v(vdda)=settle_level fall=last from=2020n to=2420n
+let reentry_ns = (t_resettle - t_reentry) * 1e9
+meas tran kick_reentry max from_vnb from=2020n to=2220n
+let pwa_reentry_mv = kick_reentry * 1e3
+
+* peak current into the vret pin, entry and re-entry
+meas tran sink_entry max sink from=1200n to=1600n
+meas tran sink_reentry max sink from=2000n to=2420n
+let vret_sink_ma = sink_entry * 1e3
+let reentry_sink_ma = sink_reentry * 1e3
 
 * droop under 2 ma writes, after power-up and after wake
 meas tran drop_before max drop from=1090n to=1180n
@@ -105,6 +141,12 @@ let overlap_ns = 4360
 if overlap >= 0
   let overlap_ns = overlap * 1e9
 end
+let overlap_reentry = -1
+meas tran overlap_reentry integ both from=2000n to=2420n
+let reentry_overlap_ns = 420
+if overlap_reentry >= 0
+  let reentry_overlap_ns = overlap_reentry * 1e9
+end
 
 * a run that stopped early fails every figure
 if length(time) < 1000 or time[length(time) - 1] < 4350n
@@ -116,6 +158,11 @@ if length(time) < 1000 or time[length(time) - 1] < 4350n
   let droop_pct = 100
   let powerup_mv = 1000
   let overlap_ns = 4360
+  let reentry_ns = 1000
+  let pwa_reentry_mv = 1000
+  let reentry_overlap_ns = 420
+  let vret_sink_ma = -1000
+  let reentry_sink_ma = -1000
 end
 if wake_ns > 20
   let errors = errors + 1
@@ -138,6 +185,28 @@ end
 if overlap_ns > 0
   let errors = errors + 1
 end
+if reentry_ns > 100
+  let errors = errors + 1
+end
+if pwa_reentry_mv > 200
+  let errors = errors + 1
+end
+if reentry_overlap_ns > 0
+  let errors = errors + 1
+end
+
+* the sink currents have no limit of their own
+* an entry draws well over 10 ua from vret, and a re-entry that drives the
+* switch harder than the entry has skipped the hold delay
+if vret_sink_ma < 0.01
+  let errors = errors + 1
+end
+if reentry_sink_ma < 0.01
+  let errors = errors + 1
+end
+if reentry_sink_ma > 1.25 * vret_sink_ma
+  let errors = errors + 1
+end
 
 echo "wake_ns = $&wake_ns"
 echo "entry_ns = $&entry_ns"
@@ -146,6 +215,11 @@ echo "pwa_entry_mv = $&pwa_entry_mv"
 echo "droop_pct = $&droop_pct"
 echo "powerup_mv = $&powerup_mv"
 echo "overlap_ns = $&overlap_ns"
+echo "reentry_ns = $&reentry_ns"
+echo "pwa_reentry_mv = $&pwa_reentry_mv"
+echo "reentry_overlap_ns = $&reentry_overlap_ns"
+echo "vret_sink_ma = $&vret_sink_ma"
+echo "reentry_sink_ma = $&reentry_sink_ma"
 echo "errors = $&errors"
 .endc
 .end

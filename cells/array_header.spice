@@ -40,8 +40,8 @@ xrn ramp ramp_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 xref bias ramp_n vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xbd bias bias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbk bias ramp_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* with xnr, the slowest wake is 16.8 ns (ss, -40 c, 1.62 v) and the largest
-* p-well kick 177 mv (fs, 125 c, 1.98 v), into the bias switch and pocket
+* with xnr, the slowest wake is 14.4 ns (ss, -40 c, 1.62 v) and the largest
+* p-well kick 127 mv (fs, 125 c, 1.98 v), into the bias switch and pocket
 xbm weak_gate bias vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xwd weak_gate weak_gate vdd vdd sky130_fd_pr__pfet_01v8_hvt w=36 l=0.3 ad=10.44 as=10.44 pd=72.58 ps=72.58
 xwu weak_gate ramp vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -91,14 +91,25 @@ xfp switch_en_n switch_en vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0
 xfn switch_en_n switch_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * hold delay
-* starved inverters on 4x4 um gate capacitors, slower than the entry ramp at
-* every corner; the nand clears hold at once on wake
+* starved inverters on 4x4 um gate capacitors. at the cold corners hold can
+* come before vdda settles and finish the ramp at full drive, which the entry
+* needs at ss, -40 c, 1.62 v (116 ns on the mirrored current alone). the nand
+* clears hold at once on wake
 xd1p delay1 switch_en vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xd1n delay1 switch_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xd1c vdd delay1 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xd2p delay2 delay1 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xd2n delay2 delay1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xd2c vss delay2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* wake reset
+* switch_en low restores both nodes, so a re-entry after a one-cycle wake or a
+* short reset waits the whole delay again. through the starved devices alone
+* delay1 was under a quarter of vdd 20 ns after wake, and the re-entry drove
+* the switch fully at once (2.3 ma from vret at ff, -40 c, 1.98 v)
+* a logic pull-up and a minimum nfet restore them within 4 ns of the wake edge
+* (ss, -40 c, 1.62 v), well inside the 20 ns cycle
+xd1r delay1 switch_en vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xd2r delay2 switch_en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xkp1 hold_n switch_en vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xkp2 hold_n delay2 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xkn1 hold_n switch_en hold_stack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
