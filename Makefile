@@ -74,11 +74,18 @@ rw: all
 signoff: all
 	signoff run signoff/hayret.toml
 
-records: all build/records/power_gmin16.sp
+records: all build/records/power_gmin16.sp build/records/snm_gmin16.sp
 	signoff sim benches/records/records.toml same_address --corner tt --out build/records/same_address
 	signoff sim benches/records/records.toml power_gmin16 --corner tt --at temp=27,125 --out build/records/power_gmin16
+	signoff sim benches/records/records.toml snm snm_gmin16 --corner sf --at temp=-40 --at vret=0.54,0.6 \
+	    --samples 300 -j 2 --out build/records/snm_gmin16
 
 build/records/power_gmin16.sp: benches/power.sp
+	@mkdir -p build/records
+	sed 's/^\.option gmin=1e-15/.option gmin=1e-16/' $< > $@
+	grep -q '^\.option gmin=1e-16' $@
+
+build/records/snm_gmin16.sp: benches/snm.sp
 	@mkdir -p build/records
 	sed 's/^\.option gmin=1e-15/.option gmin=1e-16/' $< > $@
 	grep -q '^\.option gmin=1e-16' $@

@@ -1,12 +1,13 @@
 """drv bench: transistor DRV of a mismatch sample of bitcells against the model fitted at the same
 corner, and the model's worst of 256 cells."""
+import argparse
 import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from model import ngspice, transistors
+from model import butterfly, ngspice, transistors
 from model.cell import Cell, ModelError, drawn
 from model.equations import drv_limit, thermal_voltage
 from model.fit import FitError, fit_device, fit_junction
@@ -65,7 +66,22 @@ def figures(measured, modelled):
     return measured.max(), modelled.max(), abs(modelled.max() - measured.max())
 
 
+def bound_figures(bound, modelled):
+    """Highest transistor bound of the sample, the model's highest DRV, and how far the model
+    rises above the bound in any one cell (negative when every cell is below it)."""
+    bound, modelled = np.asarray(bound), np.asarray(modelled)
+    if bound.shape != modelled.shape or bound.size == 0:
+        raise BenchError(f"{bound.size} transistor bounds against {modelled.size} DRVs from the model")
+    return bound.max(), modelled.max(), (modelled - bound).max()
+
+
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--search", choices=("ramp", "dc", "none"), default="ramp",
+                        help="transistor DRV from a VDDA ramp of whole cells, its upper bound from "
+                             "opened cells bisected over VDDA, or none, the model alone (the last two "
+                             "for -40 C)")
+    search = parser.parse_args().search
     folder = Path(setting("DIR", str))
     header = setting("HEADER", str)
     netlist = setting("NETLIST", str)
@@ -79,35 +95,70 @@ def main():
     region = FIT_REGION * rails.vret
     devices, junctions, quality = fit_cell(sweeps, junction_data, bitcell, rails, temp_c, region)
     report_fit(devices, junctions, quality, spreads)
-    model = Cell(devices, junctions, rails.vnb, temp_c)
+
+    # The cold searches leave the junctions out of the model. At -40 C the junction current that
+    # the unit devices show is gmin's, not the PDK's diode, whose saturation current falls by
+    # about six decades from 27 to -40 C, so the balance is of channel currents alone.
+    with_junctions = search == "ramp"
+    model = Cell(devices, junctions, rails.vnb, temp_c, with_junctions=with_junctions)
+
+    if search == "none":
+        worst = model_figures(model, None, spreads, seed, rails, region)[1]
+        print("sources: worst256_mv from the model without junctions, 256 cells drawn from the spread of "
+              f"{SPREAD_DEVICES} unit devices of each kind")
+        print(f"Eq. 5 limit with the fitted pull-down n: {1e3 * drv_limit(devices['pull_down'].n, temp_c):.1f} mV")
+        print(f"worst256_mv = {1e3 * worst:.1f}")
+        return
 
     # the same cells on transistors and in the model
-    measured, flips, offsets = transistors.run_cells(folder, header, netlist, bitcell, rails, SAMPLE_CELLS)
-    modelled = model.drv(offsets, rails.vret)
+    if search == "ramp":
+        measured, _, offsets = transistors.run_cells(folder, header, netlist, bitcell, rails, SAMPLE_CELLS)
+    else:
+        measured, offsets = butterfly.run_butterflies(folder, header, netlist, bitcell, rails, SAMPLE_CELLS)
+        print(f"sources: bound_mv from ngspice on {SAMPLE_CELLS} opened bitcells of the netlist, the lowest "
+              f"VDDA seen to hold by bisection at gmin 1e-15, an upper bound of each cell's DRV")
+        print(f"bound_mv = {1e3 * np.max(measured):.1f}")
+    try:
+        modelled, worst = model_figures(model, offsets, spreads, seed, rails, region)
+    except ModelError as error:
+        if search == "ramp":
+            raise
+        print(f"the model does not apply at this corner: {error}")
+        return
     with open(folder / "cells.csv", "w") as table:
-        table.write("cell,transistors_mv,model_mv,flip_q_high_mv,flip_q_low_mv\n")
+        table.write("cell,transistors_mv,model_mv\n")
         for index in range(SAMPLE_CELLS):
-            table.write(f"{index},{1e3 * measured[index]:.1f},{1e3 * modelled[index]:.2f},"
-                        f"{1e3 * flips[0, index]:.1f},{1e3 * flips[1, index]:.1f}\n")
+            table.write(f"{index},{1e3 * measured[index]:.1f},{1e3 * modelled[index]:.2f}\n")
 
-    # worst of 256 from the fitted spread
+    print(f"Eq. 5 limit with the fitted pull-down n: {1e3 * drv_limit(devices['pull_down'].n, temp_c):.1f} mV")
+    if search == "ramp":
+        transistors_max, model_max, error = figures(measured, modelled)
+        print(f"sources: transistors_max_mv from ngspice on {SAMPLE_CELLS} bitcells of the netlist, by a VDDA "
+              f"ramp; model_max_mv and worst256_mv from the model with junctions; error_mv is the model "
+              f"against the transistors on the same cells")
+        print(f"transistors_max_mv = {1e3 * transistors_max:.1f}")
+        print(f"model_max_mv = {1e3 * model_max:.1f}")
+        print(f"error_mv = {1e3 * error:.1f}")
+    else:
+        _, model_max, over = bound_figures(measured, modelled)
+        print("sources: model_max_mv and worst256_mv from the model without junctions; over_bound_mv is the "
+              "model's largest excess over the transistors' bound in any one cell")
+        print(f"model_max_mv = {1e3 * model_max:.1f}")
+        print(f"over_bound_mv = {1e3 * over:.1f}")
+    print(f"worst256_mv = {1e3 * worst:.1f}")
+
+
+def model_figures(model, offsets, spreads, seed, rails, region):
+    """The model's DRV of the sampled cells (none without offsets) and its worst of 256 cells
+    drawn from the fitted spread, both inside the region that the devices were fitted over."""
+    modelled = model.drv(offsets, rails.vret) if offsets is not None else np.zeros(1)
     means = {kind: spreads[kind].mean() for kind in spreads}
     sigmas = {kind: spreads[kind].std(ddof=1) for kind in spreads}
     worst = model.drv(drawn(np.random.default_rng(seed), WORST_CELLS, means, sigmas), rails.vret).max()
-
     if max(modelled.max(), worst) > region:
         raise ModelError(f"a model DRV of {1e3 * max(modelled.max(), worst):.1f} mV lies outside the fitted "
                          f"region of {1e3 * region:.0f} mV")
-
-    transistors_max, model_max, error = figures(measured, modelled)
-    print(f"Eq. 5 limit with the fitted pull-down n: {1e3 * drv_limit(devices['pull_down'].n, temp_c):.1f} mV")
-    print(f"sources: transistors_max_mv from ngspice on {SAMPLE_CELLS} bitcells of the netlist; model_max_mv "
-          f"and worst256_mv from the model; error_mv is the model against the transistors on the same cells")
-    print(f"transistors_max_mv = {1e3 * transistors_max:.1f}")
-    print(f"model_max_mv = {1e3 * model_max:.1f}")
-    print(f"error_mv = {1e3 * error:.1f}")
-    print(f"worst256_mv = {1e3 * worst:.1f}")
-
+    return modelled, worst
 
 if __name__ == "__main__":
     try:

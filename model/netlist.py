@@ -40,6 +40,7 @@ class Bitcell:
     halves: tuple
     storage: tuple
     transistors: dict
+    half_ports: tuple = ()
 
 
 def logical_lines(text):
@@ -162,4 +163,4 @@ def read_bitcell(path):
     if (first.nodes[index_in], first.nodes[index_out]) != (second.nodes[index_out], second.nodes[index_in]):
         raise NetlistError(f"the halves of {CELL} are not cross-coupled")
     storage = (first.nodes[index_out], second.nodes[index_out])
-    return Bitcell(cell["ports"], (first.name, second.name), storage, transistors)
+    return Bitcell(cell["ports"], (first.name, second.name), storage, transistors, half["ports"])

@@ -7,9 +7,15 @@ import numpy as np
 
 PRINTED = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
 FAILURES = re.compile(r"^\s*(error|fatal)\b|\b(simulation|analysis) (failed|aborted)\b|"
+                      r"simulation\(s\) aborted|iteration limit reached|"
                       r"no such (parameter|vector)|not available|timestep too small|"
                       r"singular matrix|gmin stepping failed|source stepping failed",
                       re.IGNORECASE)
+# ngspice falls back from dynamic to true gmin stepping and then to source stepping; a failed gmin
+# stepping is only a step of that search when a later one completes
+GMIN_FAILED = re.compile(r"\bdynamic gmin stepping failed", re.IGNORECASE)
+STEPPING_FAILED = re.compile(r"\b(dynamic|true) gmin stepping failed", re.IGNORECASE)
+STEPPING_COMPLETED = re.compile(r"\b(true gmin|source) stepping completed", re.IGNORECASE)
 
 
 class SimulationError(RuntimeError):
@@ -35,7 +41,11 @@ def run(folder, name, deck):
 
 
 def check_log(name, log):
-    failed = [line for line in log.splitlines() if FAILURES.search(line)]
+    lines = log.splitlines()
+    searches = sum(bool(GMIN_FAILED.search(line)) for line in lines)
+    recovered = searches > 0 and sum(bool(STEPPING_COMPLETED.search(line)) for line in lines) >= searches
+    failed = [line for line in lines
+              if FAILURES.search(line) and not (recovered and STEPPING_FAILED.search(line))]
     if failed:
         raise SimulationError(f"{name}: {failed[0].strip()}")
 

@@ -229,11 +229,15 @@ def run_cells(folder, header, netlist, bitcell, rails, count):
             raise ngspice.SimulationError("the two states' runs drew different threshold offsets")
         flips.append(previous)
 
-    drv = cell_drv(flips)
-    per_cell = offsets.reshape(count, len(bitcell.halves), len(bitcell.transistors))
+    return cell_drv(flips), np.array(flips), model_offsets(offsets, bitcell, count)
+
+
+def model_offsets(offsets, bitcell, count):
+    """Threshold offsets read cell by cell, half by half and device by device, as the model's
+    magnitudes for each half and kind."""
+    per_cell = np.asarray(offsets).reshape(count, len(bitcell.halves), len(bitcell.transistors))
     polarity = np.array([transistor.polarity for transistor in bitcell.transistors.values()])
     kinds = list(bitcell.transistors)
-    model_offsets = {model_half: {kind: polarity[index] * per_cell[:, half_index, index]
-                                  for index, kind in enumerate(kinds)}
-                     for half_index, model_half in enumerate(HALVES)}
-    return drv, np.array(flips), model_offsets
+    return {model_half: {kind: polarity[index] * per_cell[:, half_index, index]
+                         for index, kind in enumerate(kinds)}
+            for half_index, model_half in enumerate(HALVES)}

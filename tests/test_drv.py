@@ -4,7 +4,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import bench, ngspice, transistors
+from hayret.measure import MeasureError
+from model import bench, butterfly, ngspice, transistors
 from model.cell import HALVES, KINDS, Cell, ModelError, matched
 from model.equations import Device, Junction, drv_limit, thermal_voltage
 from model.fit import I0, FitError, Sweep, fit_device, fit_junction
@@ -248,6 +249,26 @@ def test_simulator_errors_and_missing_values_fail():
         ngspice.printed("@m.x1.msky130_fd_pr__nfet_01v8[delvto] = garbled\n", ["@m.x1.msky130_fd_pr__nfet_01v8[delvto]"])
 
 
+GMIN_FALLBACK = "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+
+
+@pytest.mark.parametrize("ending", ["Note: Starting true gmin stepping\nNote: True gmin stepping completed\n",
+                                    "Warning: True gmin stepping failed\nNote: Source stepping completed\n"])
+def test_a_gmin_stepping_that_a_later_homotopy_completes_passes(ending):
+    ngspice.check_log("bisect_1", GMIN_FALLBACK + ending)
+
+
+@pytest.mark.parametrize("log", [
+    GMIN_FALLBACK + "Warning: True gmin stepping failed\nWarning: source stepping failed\n",
+    GMIN_FALLBACK + "Warning: True gmin stepping failed\n",
+    2 * GMIN_FALLBACK + "Note: True gmin stepping completed\n",
+    "dc/op: simulation(s) aborted\n",
+    "doAnalyses: iteration limit reached\n"])
+def test_an_operating_point_that_no_homotopy_completes_fails(log):
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.check_log("bisect_1", log)
+
+
 def test_bench_refuses_a_missing_setting(monkeypatch):
     monkeypatch.delenv("SIGNOFF_VNB", raising=False)
     with pytest.raises(bench.BenchError):
@@ -304,3 +325,81 @@ def test_run_cells_fails_when_the_two_states_draw_different_offsets(monkeypatch)
     bitcell = read_bitcell(ROOT / "cells" / "bitcell.spice")
     with pytest.raises(ngspice.SimulationError, match="different threshold offsets"):
         transistors.run_cells(None, None, None, bitcell, None, 2)
+
+
+# cold search
+
+def bisection_check(truth, offsets=None, shift_at=None):
+    """Cells that hold at and above their true DRV, with one set of offsets for every run, or
+    other offsets from step shift_at on."""
+    truth = np.asarray(truth)
+    offsets = np.arange(truth.size * 6, dtype=float) if offsets is None else offsets
+
+    def check(supplies, step):
+        read = offsets + (1.0 if shift_at is not None and step >= shift_at else 0.0)
+        return np.asarray(supplies) >= truth, read
+    return check
+
+
+def test_bisection_bound_lies_just_above_each_cell_in_either_order():
+    for truth in ([0.12, 0.31], [0.31, 0.12]):
+        bound, _ = butterfly.bisect(bisection_check(truth), 0.6, 2)
+        assert np.all(bound >= truth)
+        assert np.all(bound - truth <= 0.6 / 2 ** butterfly.STEPS)
+        assert bound[np.argmax(truth)] == bound.max()
+
+
+def test_bisection_fails_a_cell_that_cannot_hold_at_vret():
+    with pytest.raises(ngspice.SimulationError, match="hold no state"):
+        butterfly.bisect(bisection_check([0.12, 0.7]), 0.6, 2)
+
+
+def test_bisection_fails_when_a_step_draws_other_offsets():
+    with pytest.raises(ngspice.SimulationError, match="other threshold offsets"):
+        butterfly.bisect(bisection_check([0.12, 0.31], shift_at=3), 0.6, 2)
+
+
+def inverter(vin, supply, trip, gain):
+    return supply / (1 + np.exp(gain * (vin - trip) / supply))
+
+
+def test_opened_cell_holds_with_gain_and_not_without():
+    vin = np.linspace(0, 0.3, 301)
+    assert butterfly.holds(vin, inverter(vin, 0.3, 0.15, 12), inverter(vin, 0.3, 0.15, 12))
+    assert not butterfly.holds(vin, inverter(vin, 0.3, 0.15, 1.5), inverter(vin, 0.3, 0.15, 1.5))
+    # the output of a half read in gmin's regime: below VSS and rising with its input
+    rising = -0.1 + 0.2 * vin
+    assert not butterfly.holds(vin, rising, inverter(vin, 0.3, 0.15, 12))
+
+
+def test_opened_cell_refuses_a_garbled_sweep():
+    vin = np.linspace(0, 0.3, 301)
+    with pytest.raises(MeasureError):
+        butterfly.holds(vin[::-1], inverter(vin, 0.3, 0.15, 12), inverter(vin, 0.3, 0.15, 12))
+    with pytest.raises(MeasureError):
+        butterfly.holds(vin, np.full_like(vin, np.nan), inverter(vin, 0.3, 0.15, 12))
+
+
+@pytest.mark.parametrize("bound, modelled", [([0.30, 0.20], [0.18, 0.15]), ([0.20, 0.30], [0.15, 0.18])])
+def test_bound_figures_take_each_highest_in_either_order(bound, modelled):
+    highest, model_max, over = bench.bound_figures(bound, modelled)
+    assert highest == pytest.approx(0.30)
+    assert model_max == pytest.approx(0.18)
+    assert over == pytest.approx(-0.05)
+
+
+def test_bound_figures_show_a_model_above_the_bound():
+    assert bench.bound_figures([0.20, 0.30], [0.25, 0.10])[2] == pytest.approx(0.05)
+    with pytest.raises(bench.BenchError):
+        bench.bound_figures([0.2, 0.3], [0.2])
+
+
+def test_opened_cell_deck_drives_both_halves_from_one_input():
+    bitcell = read_bitcell(ROOT / "cells" / "bitcell.spice")
+    deck, offsets = butterfly.butterfly_deck("h.spice", "n.spice", bitcell,
+                                             transistors.Rails(vret=0.6, vnb=-0.4), [0.3, 0.2])
+    assert "xtrue in out_true vss vss vdda vss pwa bitcell_half" in deck
+    assert "xcomp in out_comp vss vss vdda vss pwa bitcell_half" in deck
+    assert "bin1 in1 vss v=0.2*v(sweep)" in deck
+    assert "vpwa pwa vss -0.4" in deck
+    assert len(offsets) == 2 * 2 * 3
