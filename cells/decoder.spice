@@ -12,7 +12,7 @@ xn3 sel gate_n vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122
 * wordline driver
 xpi sel_n sel   vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xni sel_n sel   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* sized for about 25 fF before the array was drawn; a drawn read wordline has 35.5 fF of wire
+* sized for about 25 fF before the array was drawn; a drawn wordline has 14 to 18 fF of wire
 * besides its gates, which the read runs on the extracted array include
 xpd wl    sel_n vddp vddp sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62
 xnd wl    sel_n vss  vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.10 ps=3.10
@@ -90,7 +90,8 @@ xr15 pa_n3 pb_n3 gate_n wl15 wl_clamp vddp vss decoder_row
 * dummy row
 * always selected, loaded like a real wordline, so its return marks the end of the access
 xrd vss vss gate_n dwl wl_clamp vddp vss decoder_row
-* about 50 fF for 16 select gates and the 35.5 fF extracted from a drawn read wordline
+* about 50 fF, more than 16 select gates and the 14.4 fF extracted from a drawn read wordline,
+* so the dummy returns after every real read wordline
 xcd dwl vss sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8
 
 .ends

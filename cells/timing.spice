@@ -51,8 +51,8 @@ xrl12 rrbl vss rl12 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.061 
 xrl13 rrbl vss rl13 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.061 pd=1.42 ps=0.71
 xrl14 rrbl vss rl14 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.061 pd=1.42 ps=0.71
 xrl15 rrbl vss rl15 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.061 pd=1.42 ps=0.71
-* bitline wire, about 12 fF against the 11.3 fF extracted from a drawn read bitline
-xrw   rrbl vss sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3
+* bitline wire, about 14 fF against the 12.4 fF extracted from a drawn read bitline
+xrw   rrbl vss sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
 
 * latch enable
 xlp1 lat_x ck_n vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
