@@ -22,11 +22,11 @@ xdut clk we wa0 wa1 wa2 wa3 re ra0 ra1 ra2 ra3
 
 .include $ROOT/benches/integration.sp
 
-* the windows are at rest with the clock stopped, so the step may reach 5 ns; it moved
-* standby_pct at tt 27 c by 0.02 of a point against 1 ns
+* the windows and the 10 us hold before standby's are at rest with the clock stopped, so the
+* step may reach 20 ns. against 5 ns it moved standby_pct at tt 27 c by 0.01 of a point
 * uic skips the operating point, which took over five minutes at tt;
 * the preloaded words are initial conditions and reset settles everything else
-.tran 20p {tstop} 0 5n uic
+.tran 20p {tstop} 0 20n uic
 
 .control
 set num_threads=1

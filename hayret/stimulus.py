@@ -244,8 +244,14 @@ def energy_program(reads=4):
     return program
 
 
-def power_program(window_cycles=50):
-    """Idle with clk stopped, then standby entry and a hold with clk stopped."""
+# at 27 C the nodes left floating in standby settle for microseconds after entry, which
+# tripled the pin power 0.5 us into the hold, so the clock stays stopped this long before the
+# standby window opens
+STANDBY_SETTLE = 10e-6
+
+
+def power_program(window_cycles=50, settle=STANDBY_SETTLE):
+    """Idle with clk stopped, then standby entry and a long hold with clk stopped."""
     program = Program()
     for word in range(WORDS):
         program.load(word, stored_word(word))
@@ -255,6 +261,9 @@ def power_program(window_cycles=50):
     program.marks["idle"] = (last - window_cycles + 1, last + 1)
     program.idle(1, sleep=1)
     program.idle(9, sleep=1)
+
+    # the window is the second half of the marked stretch
+    program.idle(round(settle / PERIOD) - window_cycles // 2, clock=False, sleep=1)
     last = program.idle(window_cycles, clock=False, sleep=1)
     program.marks["standby"] = (last - window_cycles + 1, last + 1)
     return program

@@ -15,13 +15,14 @@ STANDBY = {"i_vdd": -10e-9, "i_vret": -10e-9, "i_vnb": 10e-9}
 
 def synthetic(retained=True, settling=0.0):
     """A power run with flat rails and currents in each window, or with standby never entered,
-    or with standby currents still moving like 1/t, by settling times their level at 1 us
-    (falling when positive, rising when negative)."""
+    or with standby currents still moving like 1/t from the start of the marked hold, by
+    settling times their level 1 us after it (falling when positive, rising when negative)."""
     program = stimulus.power_program()
     time = np.arange(0, program.end(), STEP)
     sleep = stimulus.clock_rise(program.marks["idle"][1])
     asleep = time > sleep
-    tail = settling * 1e-6 / np.maximum(time - sleep, STEP)
+    hold = stimulus.clock_rise(program.marks["standby"][0])
+    tail = np.where(time > hold, settling * 1e-6 / np.maximum(time - hold, STEP), 0.0)
     columns = {name: np.where(asleep, STANDBY[name] * (1 + tail), IDLE[name]) for name in IDLE}
     columns["vdda"] = np.where(asleep & retained, VRET, VDD)
     columns["vddp"] = np.where(asleep & retained, 0.0, VDD)
@@ -59,3 +60,15 @@ def test_window_with_a_small_tail_passes(run, capsys):
     printed = figures(capsys.readouterr().out)
     assert 0 < printed["standby_drift_pct"] < 10
     assert printed["idle_drift_pct"] == pytest.approx(0, abs=1e-6)
+
+
+def test_standby_window_follows_ten_microseconds_with_the_clock_stopped():
+    program = stimulus.power_program()
+    first, last = program.marks["standby"]
+    window = (first + last) // 2
+    stopped = window
+    while not program.clocked[stopped - 1]:
+        stopped -= 1
+    assert stimulus.clock_rise(window) - stimulus.clock_rise(stopped) >= 10e-6 - 1e-12
+    assert all(levels["sleep"] for levels in program.cycles[stopped:last])
+    assert not any(program.clocked[stopped:last])
