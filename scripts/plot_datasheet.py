@@ -37,7 +37,7 @@ def butterfly(folder, output):
     fig, ax = plt.subplots(figsize=(4.2, 4.2), dpi=FIGURE["dpi"])
     for run in runs(folder, "snm"):
         corner = run.name.split("_")[0]
-        if not run.name.endswith("sample_1"):
+        if run.name != f"{corner}_temp_125_sample_1":
             continue
         sweep, curves = measure.read_wrdata(run / "snm.txt", ["out_true", "out_comp"])
         line, = ax.plot(sweep, curves["out_true"], lw=1, label=corner)
