@@ -4,5 +4,7 @@
 .option method=gear
 
 * klu factors the matrix about three times faster than the default solver; its pivot threshold
-* is raised to 0.1 because at the default 1e-3 it failed the first time point of the rw deck
-.option klu pivrel=0.1
+* is raised because at the default 1e-3 it failed the first time point of the rw deck, and at
+* 0.1 the power deck with the redrawn array took 1325 newton iterations for its first 20 ns at
+* 125 c, against 482 at 0.5 and with the default solver
+.option klu pivrel=0.5
