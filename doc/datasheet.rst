@@ -60,12 +60,12 @@ Pins
      -
    * - vret
      - supply
-     - 0.6 V
+     - 0.6 V, 0.54 to 0.66 V
      - retention rail; sources the array leakage in standby and sinks the rail's discharge at
-       entry
+       entry (0.51 mA at most)
    * - vnb
      - bias
-     - -0.4 V
+     - -0.4 V, -0.44 to -0.36 V
      - NMOS reverse body bias, applied to the array p-well in standby
 
 Timing
@@ -99,10 +99,10 @@ a clk rise, the access runs while clk is low, and the host captures q at the nex
      - 1.5 ns
      - every bench, through kit buffers
    * - read access, clk fall to the last q bit at 50%
-     - 2.276 ns at most (limit 5 ns)
+     - 2.357 ns at most (limit 5 ns)
      - rw bench, ss 125 C 1.62 V, extracted array
    * - first valid read after wake
-     - 112.2 ns at most (limit 200 ns)
+     - 112.3 ns at most (limit 200 ns)
      - standby bench, every corner, extracted array
    * - ready high after rst_n release
      - third clk rise
@@ -133,8 +133,16 @@ read in the cycle that wrote the checkerboard word into it, and all 16 outputs g
 It was not run at any other corner.
 
 An access may start only in a cycle that follows a clk rise at which ready was sampled high.
-The decoders are enabled by an internal signal that falls one cycle after ready, so an access
-launched at the rise that samples sleep still completes.
+The decoders are enabled by an internal signal (access_en) that falls one cycle after ready, so
+an access launched at the rise that samples sleep still completes. access_en is not a guard
+against the host. An access launched while ready is low and access_en is still high is
+executed. That happens at the rise after ready falls at entry, and at the rise at which ready
+rises again at wake. Keeping accesses out of those cycles is the host's rule.
+
+rst_n must be held low from power-up until vdd is within its range (1.62 V or more). The
+sequencer's flip-flops come up in random states, and a state that reads as a late entry step
+with ready high would take the first access and then drop it when access_en falls. The
+startup bench ramps vdd over 1 us with rst_n low, then writes and reads a word.
 
 Standby
 -------
@@ -174,9 +182,36 @@ the sequencer walks back from the step it has reached.
      -
 
 asleep rises one cycle after the array rail starts to fall, not once it has settled. The rail
-reaches VRET 50 ns after ret rises at tt 27 C 1.8 V and up to 88 ns after it at ss 1.62 V (array
-header row bench, schematic), and the cells hold their data throughout. The p-well reaches VNB
-within 6 ns of bias rising at every corner.
+reaches VRET 47 ns after ret rises at tt 27 C 1.8 V and up to 81 ns after it at ss 125 C 1.62 V
+(array_header bench, schematic), and the cells hold their data throughout. The p-well reaches
+VNB within 6 ns of bias rising at every corner.
+
+The rail's discharge at entry is sunk by the vret pin. The retention switch first carries a
+current mirrored from a reference, and comes fully on after a hold delay, so the peak current
+into vret stays at the mirrored level. Every wake resets the delay, so an entry that follows a
+wake of one cycle, or a reset during standby, is an ordinary entry.
+
+.. list-table::
+   :header-rows: 1
+
+   * - entry
+     - peak current into vret
+     - VDDA within 10 mV of VRET
+     - largest distance of PWA from VNB
+   * - after a completed wake
+     - 0.10 to 0.51 mA
+     - 81.0 ns at most
+     - 26.1 mV at most
+   * - 20 ns after a wake of one cycle
+     - 0.10 to 0.51 mA, at most 1.001 times the entry's
+     - 81.0 ns at most
+     - 26.1 mV at most
+
+The figures are the range over every process corner at -40 and 125 C and 1.62 and 1.98 V
+(array_header bench, schematic, with the array's load as capacitors and the pocket's
+junctions). The largest sink current is at sf -40 C 1.98 V, and the slowest entry at ss
+125 C 1.62 V. Before the delay was reset on wake, the entry after a one-cycle wake sank
+1.78 mA at sf 125 C 1.98 V and 2.28 mA at ff -40 C 1.98 V.
 
 Reset sets every switch control to its active state at once. The interlocks inside the bias
 switch, the array header and the periphery header turn that into an orderly return with dead
@@ -200,34 +235,73 @@ more than 10% between its first and last quarter.
      - standby over idle
      - vdd / vret / vnb share of standby
    * - 27 C
-     - 85.8 nW
-     - 14.0 nW
-     - 16.25%
-     - 88.6 / 3.5 / 7.9%
+     - 74.7 nW
+     - 0.512 nW
+     - 0.69%
+     - 92.9 / 0.1 / 7.0%
    * - 85 C
-     - 1,793 nW
-     - 246 nW
-     - 13.72%
-     - 99.0 / 0.0 / 1.0%
+     - 1,552 nW
+     - 3.35 nW
+     - 0.22%
+     - 71.2 / 11.6 / 17.2%
    * - 125 C
-     - 8,591 nW
-     - 1,202 nW
-     - 13.99%
-     - 97.2 / 1.7 / 1.1%
+     - 7,441 nW
+     - 47.0 nW
+     - 0.63%
+     - 47.6 / 30.4 / 22.0%
 
 These are from the power bench at tt and 1.8 V on the extracted array (``make plots``, the 27
-and 125 C runs identical to those of the standby_power row). Most of standby power is drawn
-from vdd, which feeds the always-on sequencer, the gate drivers and the two headers. With gmin
-lowered from 1e-15 to 1e-16 the ratio did not move (16.25% and 13.99%, a record run by ``make
-records`` on the extracted array).
+and 125 C runs identical to those of the standby_power row). The bench holds the clock stopped
+for 10 us after entry before its standby window opens, because at 27 C the nodes that standby
+leaves floating settle through leakage for microseconds. With gmin lowered from 1e-15 to
+1e-16 the ratio stayed at 0.63% at 125 C (a record run by ``make records``). At 27 C the
+record was made on the earlier tile, where both gmin settings gave 0.79%.
 
 .. image:: power_temperature.png
    :alt: idle and standby power against temperature at tt, with the ratio at each point
 
-At -40 C the bench gives no figure. Its windows open 0.5 us after each hold begins, and at
--40 C the leakage-limited nodes are still settling then, so the standby pin currents fell like
-1/t across the window (from 53 to 30 nW between its first and last quarter, in a run made
-before the write access devices were lengthened) and the bench rejects it. Standby power at -40 C is not specified, and a longer hold was not run.
+Every always-on device that sits off with the full supply across it in standby is high-Vt:
+the output isolation's pull-ups, the interlock pull-ups of both headers and the logic of the
+array header. A standard-Vt isolation pull-up alone leaked 39 nA a bit at 125 C and made
+standby 14% of idle. The leakage splits by part as below (standby leakage block testbench,
+tt, gmin 1e-15, with the p-well at VNB and, for comparison, at VSS).
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - 27 C, PWA at VNB
+     - 27 C, PWA at VSS
+     - 125 C, PWA at VNB
+     - 125 C, PWA at VSS
+   * - cell, a bit
+     - 0.012 pW
+     - 0.093 pW
+     - 48.1 pW
+     - 30.5 pW
+   * - pocket junctions, a bit
+     - 0.001 pW
+     - 0.001 pW
+     - 52.1 pW
+     - 48.3 pW
+   * - periphery: isolation, both headers, bias switch
+     - 0.137 nW
+     - 0.141 nW
+     - 16.7 nW
+     - 17.1 nW
+   * - sequencer, from the power bench's vdd share
+     - about 0.35 nW
+     -
+     - about 4.6 nW
+     -
+
+At 125 C the array's 256 cells and the pocket draw 25.6 nW of the 47.5 nW in standby, and the
+array header, at 7.7 nW, is the largest periphery term. At 27 C the sequencer's standard cells
+are about 60% of standby. The cell figure at 27 C with bias is below the solver's resolution
+(0.009 pW at gmin 1e-16). The body bias lowers the cell's leakage at 27 C and raises it at
+125 C, where the n+ junctions into the p-well leak more than the subthreshold current saves.
+
+At -40 C the bench was not run. Standby power at -40 C is not specified.
 
 Data retention
 --------------
@@ -235,18 +309,68 @@ Data retention
 In standby the array rail VDDA sits at VRET (0.6 V), the array p-well PWA at VNB (-0.4 V), and
 the wordlines and write bitlines at VSS. The pull-up bodies stay on VDDA. The hold butterfly
 below is taken at these levels and 125 C, with the two halves of one cell opened at their gates
-(snm bench, schematic bitcell, first mismatch sample at each corner). The retention_snm row
-takes mean minus three sigma of 30 samples, and its worst corner is fs at 178.5 mV. The
-curves of tt, ss and ff lie on one another, because in subthreshold the trip point of each half
-is set by the ratio of its pull-up and pull-down currents, which those corners leave alone. The
-skewed corners move the trip points, and fs, with the weaker NMOS, has the smaller eye.
+(snm bench, schematic bitcell with the drawn junction areas, first mismatch sample at each
+corner). The curves of tt, ss and ff lie on one another, because in subthreshold the trip
+point of each half is set by the ratio of its pull-up and pull-down currents, which those
+corners leave alone. The skewed corners move the trip points.
 
 .. image:: hold_butterfly.png
    :alt: hold butterfly at VRET 0.6 V and 125 C, one mismatch sample at each corner
 
+The hold SNM is judged as mean minus three sigma of 30 mismatch samples at every corner, at
+-40 and 125 C, at the nominal pins and at the ends of their tolerance. The snm bench sets gmin
+to 1e-15 S, because at sf -40 C the off pull-up conducts about 1.4 pA, which is what ngspice's
+default gmin draws from a node. With the default, 300 samples at sf -40 C and 0.6 V read 80.2 mV, against 162.8 mV at
+1e-15 S.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - 0.6 V, -0.4 V, -40 C
+     - 0.6 V, -0.4 V, 125 C
+     - 0.54 V, -40 C, VNB -0.36 / -0.44 V
+     - 0.54 V, 125 C, VNB -0.36 / -0.44 V
+   * - tt
+     - 222.8 mV
+     - 230.0 mV
+     - 187.2 / 193.7 mV
+     - 202.5 / 197.3 mV
+   * - ss
+     - 220.0 mV
+     - 229.8 mV
+     - 180.0 / 183.3 mV
+     - 202.4 / 197.0 mV
+   * - ff
+     - 225.5 mV
+     - 229.8 mV
+     - 190.9 / 199.0 mV
+     - 202.2 / 197.1 mV
+   * - sf
+     - 160.8 mV
+     - 222.6 mV
+     - 123.0 / 128.8 mV
+     - 190.5 / 197.1 mV
+   * - fs
+     - 243.7 mV
+     - 178.4 mV
+     - 216.9 / 210.0 mV
+     - 152.0 / 143.3 mV
+
+The figures are from the rows retention_snm, retention_snm_temperature and
+retention_snm_tolerance (snm bench, schematic bitcell). The retention margin is set by sf at
+-40 C, where the slow pull-up is weakest against the fast pull-down, and at 0.54 V with VNB at
+-0.36 V it is 123.0 mV against the 50 mV limit. At 125 C the thinner end is fs, where the slow
+pull-down meets the fast pull-up. VRET may lie from 0.54 to 0.66 V and VNB from -0.44 to
+-0.36 V. The low end of VRET is judged by the rows. At 0.66 V a hand run of the same grid gave
+187.1 mV at its weakest point (sf -40 C, VNB -0.36 V). With gmin lowered again to 1e-16,
+300 samples at sf -40 C read 164.6 mV at 0.6 V and 134.2 mV at 0.54 V, against 162.8 and
+128.5 mV at 1e-15 (a record run by ``make records``), so the rows' figures lie on the safe
+side.
+
 The data retention voltage (DRV) of a cell is the lowest VDDA at which it keeps both states
-with the standby bias. It is found in two ways by the drv bench at each corner, always at
-125 C, from the bitcell schematic:
+with the standby bias. It is found in two ways by the drv bench at each corner at 125 C, from
+the bitcell schematic with the drawn junction areas:
 
 * on transistors, for a fixed-seed sample of 32 cells, each written both ways. VDDA is ramped
   down from VRET in a transient, and a state's DRV is the VDDA at which it flips. The ramp is
@@ -274,36 +398,42 @@ unit devices.
      - model error
      - worst of 256, model
    * - ss
-     - 107.6 / 101.8 mV
-     - 111.7 / 106.6 mV
-     - 4.0 / 4.8 mV
-     - 117.1 / 133.1 mV
+     - 157.8 / 153.9 mV
+     - 161.1 / 157.3 mV
+     - 3.3 / 3.3 mV
+     - 166.4 / 167.4 mV
    * - tt
-     - 115.3 / 116.1 mV
-     - 118.4 / 119.0 mV
-     - 3.1 / 2.9 mV
-     - 124.0 / 133.5 mV
-   * - ff
-     - 125.0 / 125.1 mV
-     - 128.0 / 128.3 mV
+     - 147.9 / 147.0 mV
+     - 150.9 / 150.2 mV
      - 3.0 / 3.2 mV
-     - 134.2 / 137.0 mV
+     - 158.6 / 158.2 mV
+   * - ff
+     - 140.6 / 144.4 mV
+     - 143.7 / 147.6 mV
+     - 3.1 / 3.2 mV
+     - 154.2 / 155.6 mV
    * - sf
-     - 195.6 / 220.3 mV
-     - 195.7 / 220.6 mV
-     - 0.1 / 0.3 mV
-     - 222.0 / 228.2 mV
+     - 219.1 / 197.1 mV
+     - 219.3 / 197.6 mV
+     - 0.2 / 0.5 mV
+     - 229.3 / 226.7 mV
    * - fs
-     - 217.4 / 231.5 mV
-     - 220.3 / 234.6 mV
-     - 2.9 / 3.1 mV
-     - 235.7 / 248.7 mV
+     - 243.8 / 230.4 mV
+     - 246.0 / 232.6 mV
+     - 2.2 / 2.2 mV
+     - 257.5 / 249.2 mV
 
-Each corner gives two mismatch samples, separated by a slash. The ss, tt and ff rows are the
-corners of the drv_model_error and drv_worst_of_256 rows (drv bench, ``make plots``). The sf
-and fs rows, where the latch is skewed, were run by hand with ``signoff sim`` on the same
-bitcell. The model error is at most 4.8 mV against the 25 mV limit, and the worst of 256 cells
-is at most 137.0 mV at the row corners and 248.7 mV at fs, against 250 mV.
+Each corner gives two mismatch samples, separated by a slash (``signoff sim`` of the drv
+bench at all five corners). The ss, tt and ff rows are the corners of the drv_model_error and
+drv_worst_of_256 rows. The model error is at most 3.3 mV against the 25 mV limit. The worst of
+256 cells is at most 167.4 mV at the row corners, and 257.5 mV at fs, over the stretch row's
+250 mV at a corner that the row does not name.
+
+The drawn junction areas raised every DRV. With the areas that the schematic had assumed
+before the cell was drawn, the highest DRV of the tt sample was 115.3 mV on transistors, the
+worst of 256 was 133.5 mV at tt and 248.7 mV at fs, and the model error was at most 4.8 mV.
+The drawn pull-up drain is 0.277 um2 against the 0.122 um2 assumed, and its junction to the
+n-well feeds the low node from VDDA.
 
 .. image:: drv_distribution.png
    :alt: DRV of the mismatch sample at ss, tt and ff, 125 C, transistors against the model
@@ -316,29 +446,67 @@ is at most 137.0 mV at the row corners and 248.7 mV at fs, against 250 mV.
      - threshold offset sigma
      - junction saturation current
    * - pull-up, pfet_01v8 0.84 / 0.30
-     - 1.38
+     - 1.35 to 1.44
      - 12.5 mV
-     - 2.1 pA
+     - 10.9 pA
    * - pull-down, nfet_01v8 0.84 / 0.30
      - 1.34 to 1.36
      - 13.1 mV
-     - 3.8 pA
+     - 4.0 pA
    * - write access, nfet_01v8 0.42 / 0.25
      - 1.39 to 1.42
      - 31.1 mV
-     - 2.6 pA
+     - 5.9 pA
 
-The junctions lower DRV at 125 C. They pull the low node below VSS, by up to about 90 mV at
-ss, and so starve the opposite pull-down. With every junction area of the cell set to zero, the
-highest DRV of the first tt sample rose from 111.9 to 133.6 mV on transistors. A model without
-the junction term put the highest DRV 6 to 31 mV too high. These two figures were taken with
-the write access devices at minimum length (0.15 um).
+The junctions lower DRV at 125 C where they pull the low node below VSS, by up to about 90 mV
+at ss, and so starve the opposite pull-down, and raise it where the pull-up's junction feeds
+the low node. A model without the junction term put the highest DRV 6 to 31 mV too high
+(schematic areas, access devices at minimum length).
 
 The write access devices are longer than minimum (0.25 um). At minimum length the fast NMOS of
 sf leaked each high node to its bitline against the slow pull-up, and the model's worst of 256
 cells at sf was 264.2 mV. With the access devices' offsets set to the tt mean, the same fit gave
 164.6 mV, so the access devices, not the latch, set that tail. At 0.25 um the write at fs -40 C
 1.62 V still pulls q through half of VDD in 66 ps.
+
+DRV when cold
+~~~~~~~~~~~~~
+
+At -40 C the transistors' DRV cannot be found. Near DRV the cell's currents are about
+1e-18 A, and the VDDA ramp that works at 125 C does not settle. A DC search of the cell opened
+at its gates reads ngspice's gmin (1e-15 S to each device's body) rather than the cell, and at
+a gmin low enough to read the cell the search does not converge in useful time. The three
+attempts are in the design failures. What remains is an upper bound: gmin only pulls the high
+node down, so the lowest VDDA at which an opened cell holds at gmin 1e-15 lies above its DRV.
+For the 32 cells of the second tt sample that bound is 305.3 mV, and the model gives 182.9 mV
+for the same cells. The bound's search lost its operating point in the other runs, so the row
+drv_cold_bound stays pending.
+
+The model applies where its DRVs lie inside the region its devices were fitted over, VRET / 2.
+At -40 C it balances channel currents alone, because the PDK's junction current there is some
+six decades below 125 C and what the unit devices show is gmin's. Its Eq. 5 limit at -40 C is
+34.3 mV (tt), against 58.6 mV at 125 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, -40 C
+     - worst of 256, model
+   * - tt
+     - 214.1 / 208.8 mV
+   * - ss
+     - 197.6 / 192.7 mV
+   * - ff
+     - 230.0 / 224.4 mV
+   * - fs
+     - 111.7 / 105.4 mV
+   * - sf
+     - the model does not apply: its DRVs reach 367 mV, beyond 300 mV
+
+The worst of 256 is higher at -40 C than at 125 C at the typical corners, because a threshold
+offset of a given size moves the subthreshold current by more when vT is smaller. The figures
+are from the drv_cold_worst_of_256 row (drv bench, model alone, two samples). Retention at
+-40 C is judged by the SNM rows above, which hold 123.0 mV at the weakest corner and pins.
 
 Changes from the 90 nm study
 ----------------------------
@@ -360,7 +528,7 @@ assumptions was checked against SKY130 and carried over or changed.
      - 58.6 mV at 125 C, 44 mV at 27 C with the same n
    * - junction leakage in the retention balance
      - left out, subthreshold current only
-     - 2 to 4 pA per diffusion at 125 C, in the model
+     - 4 to 11 pA per drawn diffusion at 125 C, in the model
    * - NMOS body bias in standby
      - VNB to 400 mV reverse, on the array's own body grid
      - VNB -0.4 V on a p-well isolated by a deep n-well
@@ -372,7 +540,11 @@ assumptions was checked against SKY130 and carried over or changed.
      - 2 times minimum (0.30 um) at the minimum cell's W/L
    * - standby rail
      - 270 mV, worst DRV plus 100 mV
-     - 0.6 V, worst of 256 from the model 137.0 mV (248.7 mV at fs)
+     - 0.6 V, worst of 256 from the model 167.4 mV at 125 C (257.5 mV at fs)
+   * - what body bias saves in standby
+     - subthreshold leakage of the cell
+     - the cell's leakage at 27 C, but at 125 C it raises the cell's leakage from 30.5 to
+       48.1 pW a bit
    * - threshold mismatch
      - 20% local variation
      - 12.5 and 13.1 mV sigma for the latch devices, 31.1 mV for the access device
@@ -384,23 +556,34 @@ enters through vT as well as through n. The model therefore fits n at each corne
 devices instead of taking the study's value.
 
 The second change is junction leakage. The study's derivation keeps subthreshold current only.
-At 125 C the reverse-biased diffusions of SKY130 leak 2 to 4 pA each, enough to pull the low
-node of a cell near DRV below VSS, which moves DRV by tens of millivolts. The model adds them
-to the balance, with the cell's own junction areas.
+At 125 C the reverse-biased diffusions of the drawn cell leak 4 to 11 pA each, enough to pull
+the low node of a cell near DRV below VSS, or to feed it from VDDA through the pull-up's drain,
+which moves DRV by tens of millivolts. The model adds them to the balance, with the drawn
+cell's junction areas.
 
 The third change is the body-bias range. The study reached its bias through a separate body
 grid at no area cost. In SKY130 an NMOS body can only go below VSS inside a deep n-well pocket,
 which brings two junctions into standby power (the p-well to deep n-well and the deep n-well
-to substrate, about 31 nA together at 125 C from VDDA) and needs thick-oxide switches, because
-the switch gates swing from VDD to VNB. VNB is held at -0.4 V, the reverse bias the study
+to substrate, 13.3 nA together at 125 C for the drawn pocket) and needs thick-oxide switches,
+because the switch gates swing from VDD to VNB. VNB is held at -0.4 V, the reverse bias the study
 used. PMOS body bias is not used, because the pull-up n-wells share the array rail.
 
 The fourth change is the latch length. The study's array A7, at 1.5 times the standard length,
 lowered the worst-case DRV by 50 mV. Here the pull-ups and pull-downs are twice the minimum
 length at the W/L of a minimum cell, which sets their threshold sigma near 13 mV, and the
 access devices are 0.25 um long, which sets theirs at 31 mV. With VRET at 0.6 V the worst of
-256 cells leaves 351 mV of margin at fs and 463 mV at the row corners, where the study ran its
-rail 100 mV above the worst cell.
+256 cells at 125 C leaves 343 mV of margin at fs and 433 mV at the row corners, where the
+study ran its rail 100 mV above the worst cell.
+
+The fifth change is what the body bias buys. In the study reverse body bias lowers the cell's
+standby leakage. In SKY130 it does so at 27 C, but at 125 C the n+ junctions into the p-well,
+reverse-biased by another 0.4 V, leak more than the subthreshold current saves, and the
+cell's own leakage rises from 30.5 to 48.1 pW a bit (tt, drawn junctions). The pocket adds
+52.1 pW a bit at 125 C. The bias is kept for the retention margin when cold. At sf -40 C and
+0.6 V the hold SNM is 160.8 mV with VNB at -0.4 V and 110.3 mV with the p-well at VSS, because
+the bias lowers the pull-downs' off current against the weak pull-up. At fs 125 C it costs
+margin instead (178.4 against 223.1 mV), and standby power stays under 1% of idle at both
+temperatures (snm bench, 30 samples, schematic bitcell, a hand run for the unbiased figures).
 
 Sequencer logic
 ---------------
@@ -444,13 +627,13 @@ extraction serves both.
 Results
 -------
 
-Every row of the specification is listed with its worst figure, the corner where it occurs,
-what was simulated and the bench. The whole-circuit benches simulate the extracted array with
-every other block as a transistor schematic. Every figure comes from the whole ``signoff run``
-of ``signoff/hayret.toml`` made by ``.ci/run`` in a clean clone of commit 68db930 (SIGNOFF
-PASS), with ``../shared`` beside it and an empty HOME. The project's own rows on
-the bias switch and the array header are judged at every process corner and every crossing of
--40 and 125 C with 1.62 and 1.98 V (20 conditions).
+Every row is listed with its worst figure, the corner where it occurs, what was simulated and
+the bench. The whole-circuit benches simulate the extracted array with every other block as a
+transistor schematic. Every figure comes from the whole ``signoff run`` of
+``signoff/hayret.toml`` made by ``.ci/run`` in a clean clone of commit 55bbf91, with
+``../shared`` beside it and an empty HOME, which ended SIGNOFF OPEN with drv_cold_bound as its
+only open item. The project's own rows on the bias switch and the array header are judged at
+every process corner and every crossing of -40 and 125 C with 1.62 and 1.98 V (20 conditions).
 
 .. list-table::
    :header-rows: 1
@@ -479,7 +662,7 @@ the bias switch and the array header are judged at every process corner and ever
    * - read_access
      - clk fall to the last q bit, 1.62 V
      - 5 ns
-     - 2.276 ns (tt 1.470, ff 1.009, sf 1.275, fs 1.861)
+     - 2.357 ns (tt 1.506, ff 1.044, sf 1.319, fs 1.904)
      - ss
      - extracted array
      - rw
@@ -500,45 +683,73 @@ the bias switch and the array header are judged at every process corner and ever
    * - wake_to_read
      - wake to the first valid read
      - 200 ns
-     - 112.2 ns (110.9 at best)
+     - 112.3 ns (110.98 at best)
      - ss
      - extracted array
      - standby
    * - retention_snm
      - hold SNM at VRET, 125 C, mean minus 3 sigma of 30 samples
      - at least 50 mV
-     - 178.5 mV
+     - 178.4 mV
      - fs
+     - schematic bitcell
+     - snm
+   * - retention_snm_temperature
+     - the same at -40 and 125 C
+     - at least 50 mV
+     - 160.8 mV
+     - sf -40 C
+     - schematic bitcell
+     - snm
+   * - retention_snm_tolerance
+     - the same at 0.54 V with VNB at -0.36 and -0.44 V, -40 and 125 C
+     - at least 50 mV
+     - 123.0 mV
+     - sf -40 C, VNB -0.36 V
      - schematic bitcell
      - snm
    * - standby_power
      - standby over idle power, clock stopped
      - 20%
-     - 16.25% at 27 C, 13.99% at 125 C
+     - 0.69% at 27 C, 0.63% at 125 C
      - tt
      - extracted array
      - power
    * - read_energy
      - energy from all supplies per word read
      - 4 pJ
-     - 3.030 pJ
+     - 2.985 pJ
      - tt
      - extracted array
      - energy
    * - drv_model_error
      - highest DRV of 32 cells, model against transistors, 125 C
      - 25 mV
-     - 4.8 mV (tt 3.1, ff 3.2)
+     - 3.3 mV (tt 3.2, ff 3.2)
      - ss
      - schematic bitcell and model
      - drv
    * - drv_worst_of_256
      - worst DRV of 256 cells, 125 C (stretch)
      - 250 mV
-     - 137.0 mV (ss 133.1, tt 133.5)
-     - ff
+     - 167.4 mV (tt 158.6, ff 155.6)
+     - ss
      - model
      - drv
+   * - drv_cold_worst_of_256
+     - worst DRV of 256 cells, -40 C, where the model applies (stretch)
+     - 250 mV
+     - 230.0 mV (tt 214.1, ss 197.6, fs 111.7)
+     - ff
+     - model
+     - drv_cold_model
+   * - drv_cold_bound
+     - upper bound of the transistors' DRV, -40 C
+     - 540 mV
+     - pending: 305.3 mV in one run, the other lost its operating point
+     - tt
+     - schematic bitcell
+     - drv_cold
    * - sequencer_bench
      - failed checks of the self-checking bench
      - 0
@@ -577,7 +788,7 @@ the bias switch and the array header are judged at every process corner and ever
    * - bias_entry, bias_wake
      - p-well on its rail after bias moves
      - 10 ns
-     - 5.875 and 5.067 ns
+     - 5.206 and 4.476 ns
      - ss 125 C 1.62 V, worst of 20
      - schematic
      - bias_switch
@@ -588,24 +799,24 @@ the bias switch and the array header are judged at every process corner and ever
      - 20 conditions
      - schematic
      - bias_switch
-   * - header_wake, header_entry
-     - array rail on VDD at wake, on VRET at entry
-     - 20 ns, 100 ns
-     - 16.84 ns (ss -40 C 1.62 V), 88.2 ns (ss 125 C 1.62 V)
+   * - header_wake, header_entry, header_reentry
+     - array rail on VDD at wake, on VRET at entry and at the entry after a one-cycle wake
+     - 20 ns, 100 ns, 100 ns
+     - 14.407 ns (ss -40 C 1.62 V), 81.009 and 80.999 ns (ss 125 C 1.62 V)
      - worst of 20
      - schematic
      - array_header
-   * - header_wake_kick, header_entry_kick
+   * - header_wake_kick, header_entry_kick, header_reentry_kick
      - p-well kick while VDDA moves
      - 200 mV
-     - 177.1 mV (fs 125 C 1.98 V), 61.3 mV
-     - worst of 20
+     - 127.3, 26.1 and 26.1 mV
+     - fs 125 C 1.98 V
      - schematic
      - array_header
-   * - header_droop, header_powerup, header_overlap, header_errors
-     - rail droop, power-up gap, overlap, checks
-     - 5%, 50 mV, 0 ns, 0
-     - 2.86%, 0.001 mV, 0, 0
+   * - header_droop, header_powerup, header_overlap, header_reentry_overlap, header_errors
+     - rail droop, power-up gap, overlaps, checks
+     - 5%, 50 mV, 0 ns, 0 ns, 0
+     - 2.86%, 0 mV, 0, 0, 0
      - worst of 20
      - schematic
      - array_header
@@ -652,16 +863,25 @@ write against the pull-up at fs.
 Layout
 ------
 
-The array is one drawn 8T cell of 6.95 um by 3.37 um, stepped 16 by 16 without mirroring
-(`scripts/draw_array.py`, built by `make layout`). The two latch halves are the same drawing
-shifted by 3.95 um, so each 0.84/0.30 pull-up and pull-down sees the same diffusion, poly and
-contacts. The qb node returns to the first half's gate on a metal1 track of its own, so the
-two storage nodes carry different wiring loads (1.0 fF on q and 3.1 fF on qb, extracted). Each
-row carries vss, vdda, wwl, rwl and pwa on metal1, each column carries wbl, wblb and rbl on
-metal2, and every cell taps its own p-well and n-well strips. The deep n-well lies under the
-whole array inside an n-well ring on vdda, with a p+ substrate guard ring on vss around it. The
-supplies are strapped on metal2 at the left edge, where the wordline ports are labelled, and
-the bitline ports are labelled below the array.
+The array is one drawn 8T cell of 3.50 um by 4.02 um, stepped 16 by 16, with every other row
+flipped about the row boundary (``layout/array.py``, built by ``make layout``). The two latch
+halves are mirror images about the cell's vertical centre line, so each 0.84/0.30 pull-up and
+pull-down sees the same diffusion, poly and contacts. The cross-coupling wires are one local
+interconnect shape turned half a turn about the cell's centre, so both are equally long. The
+read stack sits on the centre line, below the shared pull-down sources, and its data gate
+reaches q. qb carries a matching dummy poly stub, so the two storage nodes see the same wiring.
+
+Each row carries, on metal1 from the bottom, pwa (shared with the row below), rwl, vss, wwl and
+vdda (shared with the row above), so a supply strap separates the two wordlines. Each column
+carries wbl, rbl and wblb on metal2, with the read bitline centred between the write bitlines.
+Flipped rows share their p-well and n-well taps and the pull-up sources. The deep n-well lies
+under the whole array inside an n-well ring on vdda, with a p+ substrate guard ring on vss
+around it. The write wordlines leave at the left edge and the read wordlines at the right, the
+bitlines run to the bottom edge, and the vdda, pwa and vss straps on metal2 have a pin at each
+end. Every port is drawn on its metal's pin purpose. The cell's outline is the deep n-well
+grown by 4.5 um, the distance that Magic keeps between a deep n-well and any other n-well, so
+a block abutted at the edge keeps it. No metal3 is used, which leaves it to the control lines
+that run round the array.
 
 .. image:: array_layout.png
    :alt: lower left corner of the drawn array, two by two cells, the pocket's edge and the straps
@@ -672,22 +892,27 @@ the bitline ports are labelled below the array.
    * - figure
      - value
    * - cell
-     - 6.95 um x 3.37 um (23.4 um2)
+     - 3.50 um x 4.02 um (14.07 um2)
    * - array of cells
-     - 111.2 um x 53.9 um
-   * - array with pocket, rings and straps
-     - 7015 um2
-   * - read bitline wire
-     - 11.3 fF
+     - 56.0 um x 64.3 um
+   * - array cell with pocket, rings, straps and keep-out
+     - 68.4 um x 76.7 um (5248 um2)
+   * - q and qb wire, least balanced cell
+     - 1.214 fF, 1.235 fF (1.69%)
+   * - read bitline wire, and its coupling to wbl and wblb
+     - 12.4 fF, 2.360 and 2.358 fF
    * - write bitlines (wbl, wblb)
-     - 10.8 fF, 11.5 fF
-   * - write and read wordline wire
-     - 32.9 fF, 35.5 fF
+     - 15.3 fF, 15.4 fF
+   * - write and read wordline wire, and their coupling
+     - 18.4 fF, 14.4 fF, 0.013 fF
    * - p-well to deep n-well junction
-     - 3989.4 um2, 3641.8 um
+     - 2594.6 um2, 1120.3 um
    * - deep n-well to substrate junction
-     - 6443.4 um2, 340.4 um
+     - 4022.6 um2, 254.2 um
 
 The capacitances are totals with coupling, from the capacitance-only extraction of the array
-configuration. Each row's write and read wordlines run on adjacent tracks and couple by about
-14 fF. The replica read column and the dummy read wordline are sized to these drawn loads.
+configuration, and the array's read bench prints the balance figures from the extraction that
+it simulates (rows storage_balance and read_bitline_balance, 10% at most). The cell is 17%
+over the 12 um2 that it was aimed at, because the read stack, with its two gates and the read
+bitline contact, hangs below the n strip. It is smaller than the PDK's sky130_fd_sc_hd__dlxtp_1
+latch (15.0 um2).

@@ -44,8 +44,7 @@ they could show. The plan was then fixed. A second reading of the plan added the
        at 27 C, and alone reads about 24% for the standby ratio.
      - serious
      - The power deck sets gmin to 1e-15.
-     - power bench; the run at 1e-16 that shows the figure moving by less than a point is not
-       made yet
+     - power bench; the record at gmin 1e-16 (``make records``)
    * - R5
      - Always-on logic leaks the same in idle and standby, and a large sequencer alone would take
        about a quarter of the idle power.
@@ -159,3 +158,118 @@ they could show. The plan was then fixed. A second reading of the plan added the
      - The energy bench reads checkerboard words in turn and all-on words in turn, and reports
        the larger energy.
      - energy bench
+
+A review of the signed-off design, with the array drawn and extracted, added the cases R17 to
+R29 and R36. Its reviewers ran block decks and the array's own configuration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R17
+     - A wake of one cycle, or a short reset in standby, returned ret high before the array
+       header's hold delay had recovered, so the re-entry drove the retention switch at full
+       strength at once. VRET sank 1.78 mA at sf 125 C and 2.28 mA at ff -40 C (1.98 V), against
+       0.37 mA in a normal entry.
+     - weakness
+     - Two reset devices restore both delay nodes from switch_en on every wake. VRET now sinks
+       0.368 and 0.355 mA in the re-entry at those crossings, the same as in the entry.
+     - array_header bench: a 20 ns wake and re-entry, rows header_reentry, header_reentry_kick
+       and header_reentry_overlap, and the re-entry's VRET sink current held to 1.25 times the
+       entry's in header_errors, every corner at -40 and 125 C, 1.62 and 1.98 V
+   * - R18
+     - No row ran retention below 125 C, and VRET and VNB had no tolerance.
+     - minor
+     - Rows run the snm bench at every corner at -40 and 125 C, and again with VRET 10% low and
+       VNB at either end of -0.36 to -0.44 V. The datasheet states those tolerances.
+     - rows retention_snm_temperature and retention_snm_tolerance
+   * - R19
+     - The datasheet did not require rst_n low while VDD ramps, and flops that power up at
+       random can drop the first write.
+     - weakness
+     - Host rule in the datasheet: rst_n low until VDD is within its range.
+     - datasheet, Operation; startup bench (VDD ramp with rst_n low)
+   * - R20
+     - The plan said that no access can run during a mode change, but access_en stays high for
+       the cycle after ready falls and rises with ready at wake.
+     - weakness
+     - The datasheet says which accesses execute during entry and wake.
+     - datasheet, Operation; standby bench (an access launched at the rise that samples sleep)
+   * - R21
+     - The drawn halves were shifted, not mirrored: q carried 1.01 fF of wiring and qb 3.08 fF.
+     - serious
+     - The halves are mirror images about the tile's centre. q and qb carry 1.214 and 1.235 fF
+       in the least balanced cell.
+     - row storage_balance of the array configuration, printed from the extraction by the
+       array_read bench
+   * - R22
+     - The write and read wordlines of a row ran side by side at minimum spacing, 14.15 fF
+       apart.
+     - minor
+     - A VSS strap runs between them. Their coupling is 0.013 fF in the worst row.
+     - array_read bench (printed from the extraction)
+   * - R23
+     - The drawn storage-node junctions were 1.5 to 2 times the schematic's, so the DRV rows ran
+       on a cell that was not the drawn one.
+     - serious
+     - The bitcell carries the drawn cell's areas and perimeters, read from its extraction.
+     - drv_model_error and drv_worst_of_256 on the new areas (datasheet, Data retention)
+   * - R24
+     - Magic keeps other n-wells 4.5 um from a deep n-well, which the KLayout deck does not
+       check.
+     - serious
+     - The array cell's outline is the deep n-well grown by 4.5 um, so a block abutted at its
+       edge keeps the distance.
+     - Magic DRC of the array configuration
+   * - R25
+     - The array could not abut its periphery: both wordlines left on one side, the bitlines
+       ended over the guard ring and the straps were labelled once.
+     - minor
+     - Write wordlines leave on the left and read wordlines on the right, the bitlines reach
+       the bottom edge, and each strap has a pin at both ends. Every port is drawn on its
+       metal's pin purpose, which Magic reads as a port.
+     - LVS of the array configuration
+   * - R26
+     - The read bitline coupled 2.52 fF to wblb and 1.09 fF to wbl.
+     - minor
+     - The read bitline is centred between the write bitlines: 2.360 and 2.358 fF.
+     - row read_bitline_balance of the array configuration
+   * - R27
+     - 95% of standby power was the pull-up of the 16 output isolation drivers, off with 1.8 V
+       across it while q is held low (39 nA a bit at 125 C), and the periphery header's
+       interlock devices were standard-Vt too. At 27 C the power window opened while array
+       nodes still settled.
+     - serious (margin)
+     - The isolation pull-ups and the interlock pull-ups that sit off across full VDD are
+       high-Vt, at 43 ps of read access at ss. The power bench holds 10 us with the clock
+       stopped before the standby window. Standby over idle is 0.79% at 27 C and 0.64% at 125 C.
+     - standby_power at tt 27 and 125 C, with each pin's share; rw at ss
+   * - R28
+     - The array header bench's operating point converged only through ngspice's transient
+       fallback, and at ff -40 C 1.98 V it left the bias switch's interlock near mid-rail and PWA
+       at -0.08 V.
+     - minor
+     - The bench starts from initial conditions that set every latch of the header and the bias
+       switch. A copy with the opposite start gave the same figures in every digit at tt and at
+       ff -40 C 1.98 V.
+     - array_header bench; the opposite start is a record, not a row
+   * - R29
+     - At 125 C the reverse body bias raised the cell's own standby leakage, and the pocket's
+       junctions added as much again, which the datasheet did not say.
+     - weakness (technique)
+     - The datasheet splits standby leakage into cell, pocket and periphery at 27 and 125 C,
+       with and without body bias, and names it among the changes from 90 nm. The redrawn tile
+       shrank the pocket from 6443 to 4023 um2 of deep n-well.
+     - standby leakage block testbench (``make blocks``)
+   * - R36
+     - The snm bench ran at ngspice's default gmin, which at sf -40 C draws about as much from
+       a node as the pull-up conducts, so the cold figure read the simulator.
+     - serious
+     - The snm bench sets gmin to 1e-15, with a recorded run at 1e-16. The cell keeps its sizes.
+     - rows retention_snm_temperature and retention_snm_tolerance; the 1e-16 record
+       (``make records``)

@@ -179,3 +179,97 @@ Each entry is a failure met while the design was built, with its cause and its f
      - The access devices, now less leaky, no longer add to the skew that the fault causes.
      - The planted fault ties the bodies of both nfets of each latch half to VSS, the slip of a
        cell drawn with its bodies on ground. error_mv is then 36.2 to 58.3 mV at ss, tt and ff.
+   * - After a one-cycle wake the array header re-entered standby with the retention switch at
+       full strength: VRET sank 1.78 mA at sf 125 C 1.98 V and 2.28 mA at ff -40 C 1.98 V,
+       against 0.37 mA in a normal entry, and PWA undershot VNB by up to 133 mV.
+     - The hold delay's nodes came back after a wake only through their starved 0.42/4 devices,
+       so 20 ns after the wake delay1 was under a quarter of VDD and hold was still asserted.
+     - A logic pull-up on delay1 and a minimum nfet on delay2, both driven from switch_en,
+       restore the delay within 4 ns of the wake edge (ss -40 C 1.62 V). The re-entry now sinks
+       the same current as the entry (0.368 and 0.355 mA at those crossings).
+   * - The array header bench at ff -40 C 1.98 V began with the bias switch's interlock near
+       mid-rail (gate_s at -0.21 V, gate_n at -0.28 V) and PWA at -0.08 V, and at ss -40 C 1.62 V
+       with both switch gates low.
+     - The bench's operating point converged only through ngspice's transient fallback.
+     - The bench starts with uic from initial conditions that set every latch. Without initial
+       conditions on the VNB and VRET nodes, the first step drove the bias switch's nodes about
+       0.29 V below VNB, so those rails start at their sources' values.
+   * - The redrawn tile's first DRC run failed met1.4 at the array's right edge and licon.8a on
+       the read gate contacts.
+     - The corner tap contacts sat past the end of the PWA and VDDA rails, and the read gate pads
+       had 0.08 um of poly beside the contact on one side only.
+     - The rails run 0.3 um past the right edge, and the pads are widened on both sides.
+   * - In the first mirrored tile q carried 5.7% more wiring than qb.
+     - The read data gate's poly and its coupling to the read wordline load q only.
+     - qb's dummy poly stub carries a tail that matches the data gate's poly off the diffusion.
+       The least balanced cell differs by 1.69%.
+   * - The tile was drawn at 14.07 um2 against an aim of 12 um2.
+     - The read stack, with its two gates and the read bitline contact, hangs below the n strip,
+       and the data gate must pass under the pull-down gate's end cap, which sets the height of
+       4.02 um at a width of 3.5 um.
+     - Not mended. The tile is below the 15.0 um2 of the PDK's sky130_fd_sc_hd__dlxtp_1 latch,
+       and within the row and column pitches of the floorplan.
+   * - With the drawn junction areas in the bitcell, the model's worst of 256 cells at fs 125 C
+       rose to 257.5 mV (249.2 mV for the second sample), over the 250 mV of the stretch row, at
+       a corner that the row does not name (ss, tt and ff give at most 167.4 mV).
+     - The drawn pull-up drain is 0.277 um2 against the 0.122 um2 that the schematic assumed,
+       and its junction to the n-well feeds the low node from VDDA.
+     - Not mended. The pull-up drain is close to the smallest that a contacted diffusion of
+       0.84 um allows.
+   * - Transistor DRV at -40 C, first attempt: the drv bench's VDDA ramp could not settle. The
+       flips still moved by more than 1 mV after four halvings of the ramp rate (19.2 s ramp),
+       at ss and sf -40 C.
+     - The leakage that moves a storage node near DRV at -40 C is far too small for a
+       transient ramp.
+     - A DC search of opened cells, whose halves have no feedback to settle.
+   * - Transistor DRV at -40 C, second attempt: a DC ladder of opened cells at gmin 1e-15 found
+       no inverter at VDDA of 0.2 V and below. A half with its input at 0 V held its output at
+       -0.107 V (tt sample 1), below VSS.
+     - Near DRV at -40 C the pull-up conducts about 1e-17 A, while gmin (1e-15 S across each
+       junction, towards the device's body) pulls the node towards PWA with about 3e-16 A. At
+       gmin 1e-17 two sweeps took 1,639,294 Newton iterations against 12,471 (855 s) and still
+       read -0.09 V at 0.1 V.
+     - Because gmin only pulls the high node down, the lowest VDDA at which an opened cell holds
+       at gmin 1e-15 is an upper bound of its DRV.
+   * - Transistor DRV at -40 C, third attempt: a bisection of opened cells, each on its own VDDA,
+       at gmin 1e-15, gave an upper bound of 305.3 mV at tt (sample 2, model 182.9 mV on the same
+       cells), but the first point's operating point failed in dynamic gmin, true gmin and
+       source stepping in 3 of 4 runs at tt and ss.
+     - The storage nodes' conductances at -40 C are close to gmin, so Newton's method has no
+       usable slope from a cold guess, and a guess taken from the previous bisection step did
+       not help.
+     - Not mended. The row drv_cold_bound stays pending, and the model's worst of 256 at -40 C is
+       given where the model applies (drv_cold_worst_of_256).
+   * - Standby power was 16.25% of idle at 27 C and 13.99% at 125 C, 95% of it drawn by the
+       output isolation's pull-ups.
+     - The isolation pull-ups and the periphery header's interlock pull-ups were standard-Vt
+       and sat off with 1.8 V across them through standby: 39.3 nA a bit at 125 C for the
+       isolation pull-up, 2.8 nA for each interlock inverter's.
+     - Those pull-ups are high-Vt (33 pA and 8 pA at 125 C). Standby over idle is 0.79% at 27 C
+       and 0.64% at 125 C (power bench, tt, extracted array), and the output's rising edge is
+       60 ps slower at ss -40 C 1.62 V.
+   * - At 27 C the standby window opened while floating nodes still settled: pin power 0.5 us
+       into the hold was 3.2 times its value at 11 us.
+     - Nodes that standby leaves floating settle through leakage for microseconds.
+     - The clock stays stopped for 10 us before the standby window opens, with a 20 ns
+       maximum step (0.01 of a point against 5 ns).
+   * - The standby leakage testbench found its cells metastable at 27 C, with both storage nodes
+       at 0.29 V, and its own state checks failed.
+     - A nodeset let the operating point settle on the cells' metastable point.
+     - The states are initial conditions, and the figures are read at the end of a 100 ns
+       transient. They agree with those at 2 us.
+   * - With the redrawn array the power deck at 85 and 125 C ran for more than 40 CPU-minutes
+       without ending, where it had taken 6 minutes on the earlier tile.
+     - At KLU's pivot threshold of 0.1 the new array's matrix factored so inaccurately at 125 C
+       that the first 20 ns took 1325 Newton iterations, against 533 on the earlier tile.
+     - The pivot threshold is 0.5, which gives 482 iterations, as the default solver does. The
+       power run at tt 125 C takes 6 minutes again, and rw at tt gives the same figures.
+   * - The whole .ci/run took 308 CPU-minutes (57.1 minutes on 8 cores), over the 200 within
+       which it would land on a machine with two cores. It had taken about 165.
+     - The whole-circuit runs take about twice as long as before. In two rw runs at tt side by
+       side, both at the pivot threshold of 0.5, the redrawn array took 395 s of analysis
+       against 344 s for the earlier one, with the same time points and 153 against 103 s of
+       factoring. On the earlier tile at 0.1 the rw deck had taken 4.5 minutes alone. The new
+       rows add about 22 CPU-minutes (SNM rows 8.8, cold DRV 8.6, the longer power hold 5).
+     - Not mended. The standby and startup programs, 177 of the 308 minutes, are the place to
+       shorten, without losing what their rows judge.

@@ -31,80 +31,76 @@ timing and standby sequence are described in [the datasheet](doc/datasheet.rst).
 
 ## Results
 
-Every row of the specification is met. The datasheet's Results section lists each row with its
-worst figure, corner, source (extracted array, schematic, model, RTL or routed layout) and
-bench. The array is drawn (`scripts/draw_array.py`) and extracted with its wiring capacitance,
-and every whole-circuit bench simulates that extracted array with the other blocks as transistor
-schematics. sign-off labels those rows "met on the schematic" because the blocks other than the
-array have no layout, while the array in every run is the extracted one. A row's limit is the
-specification's.
+Every row below comes from the `.ci/run` of commit 55bbf91 in a clean clone, with `../shared`
+beside it and an empty HOME: `signoff run signoff/hayret.toml` ended SIGNOFF OPEN, with every
+row met except drv_cold_bound, which is pending (below), and `signoff run signoff/array.toml`
+ended SIGNOFF PASS. A row's limit is the specification's where the specification sets it, and
+the project's own otherwise. Whole-circuit rows simulate the extracted array with every other
+block as a transistor schematic. sign-off labels them "met on the schematic", because the
+blocks other than the array have no layout yet.
 
-The array configuration (`signoff/array.toml`, kind analog) passes DRC in KLayout and Magic,
-matches the array's schematic in LVS (2048 devices) and meets its own row on the extracted array
-(`signoff run signoff/array.toml`, SIGNOFF PASS):
+| row | figure at the worst corner | limit | corner | source |
+|---|---|---|---|---|
+| function_typical | 0 bits | 0 | tt | whole circuit, extracted array |
+| checkerboard | 0 bits | 0 | every corner | whole circuit, extracted array |
+| read_access | 2.357 ns | 5 ns | ss | whole circuit, extracted array |
+| startup | 0 checks | 0 | every corner | whole circuit, extracted array |
+| standby_retention | 0 bits | 0 | every corner | whole circuit, extracted array |
+| wake_to_read | 112.3 ns | 200 ns | ss | whole circuit, extracted array |
+| retention_snm | 178.4 mV | at least 50 mV | fs 125 C | schematic bitcell |
+| standby_power | 0.69% (0.63% at 125 C) | 20% | tt 27 C | whole circuit, extracted array |
+| read_energy | 2.985 pJ | 4 pJ | tt | whole circuit, extracted array |
+| drv_model_error | 3.3 mV | 25 mV | ss 125 C | schematic bitcell and model |
+| drv_worst_of_256 (stretch) | 167.4 mV | 250 mV | ss 125 C | model |
+| sequencer_bench, sequencer_reset | 0, 0 | 0 | | RTL and mapped netlist |
+| sequencer_setup_slack, sequencer_hold_slack | 8.092 ns, 0.280 ns | at least 0 | slow, fast | routed sequencer |
+| sequencer_route | 0 | 0 | | routed sequencer |
+| retention_snm_temperature | 160.8 mV | at least 50 mV | sf -40 C | schematic bitcell |
+| retention_snm_tolerance | 123.0 mV | at least 50 mV | sf -40 C, VRET 0.54 V, VNB -0.36 V | schematic bitcell |
+| drv_cold_worst_of_256 (stretch) | 230.0 mV | 250 mV | ff -40 C | model |
+| drv_cold_bound | pending: 305.3 mV in one of two runs, the other lost its operating point | 540 mV | tt -40 C | schematic bitcell |
+| bias_entry, bias_wake | 5.206 ns, 4.476 ns | 10 ns | ss 125 C 1.62 V | schematic |
+| bias_overlap, bias_errors | 0, 0 | 0 | 20 conditions | schematic |
+| header_wake, header_entry | 14.407 ns, 81.009 ns | 20 ns, 100 ns | ss -40 C, ss 125 C, 1.62 V | schematic |
+| header_reentry | 80.999 ns | 100 ns | ss 125 C 1.62 V | schematic |
+| header_wake_kick, header_entry_kick, header_reentry_kick | 127.3 mV, 26.1 mV, 26.1 mV | 200 mV | fs 125 C 1.98 V | schematic |
+| header_droop, header_powerup | 2.86%, 0 mV | 5%, 50 mV | sf -40 C 1.62 V | schematic |
+| header_overlap, header_reentry_overlap, header_errors | 0, 0, 0 | 0 | 20 conditions | schematic |
+| read_path (array configuration) | 1.120 ns | 1.5 ns | ss | extracted array |
+| storage_balance (array configuration) | 1.69% | 10% | every corner | extracted array |
+| read_bitline_balance (array configuration) | 0.10% | 10% | every corner | extracted array |
 
-| row | figure | limit | tt | ss | ff |
-|---|---|---|---|---|---|
-| read_path | array_read.read_ns | 1.5 ns | 0.781 | 1.196 | 0.561 |
+The array configuration also passes DRC in KLayout and Magic and matches the array's schematic
+in LVS (2048 devices, 83 ports). The planted faults are all caught: a read bitline via left out
+of the cell (LVS), a pull-up gate tied to its own output (retention_snm, -99.5 mV), the nfet
+bodies of each latch half tied to VSS (drv_model_error, 42.5 mV) and wake releasing the p-well
+bias in the step that raises the array rail (sequencer_bench).
 
-Its planted layout fault, a read bitline via left out of the cell, is caught by LVS. The
-planted circuit faults are caught by retention_snm (a pull-up gate tied to its own output) and
-by drv_model_error (the nfet bodies of each latch half tied to VSS, error_mv 36.2 to 58.3 mV at
-ss, tt and ff), and the planted
-logic fault (wake releasing the p-well bias in the same step as the array rail) by
-sequencer_bench.
+The transistors' DRV at -40 C is out of reach. Near DRV the cell's currents are about 1e-18 A,
+below what ngspice's gmin passes, and three attempts (`doc/failures.rst`, `doc/records/`)
+gave only an upper bound, in one run of two. The row stays in `signoff/pending`, and the
+model's worst of 256 at -40 C stands beside it where the model applies.
 
 ### Crossings
 
-Each block's shortest bench was run once, outside CI, at the crossings of process, temperature
-and supply that the locked corners do not reach. The bias switch and the array header now
-carry these crossings as rows of their own (`at = {temp = [-40, 125], vdd = [1.62, 1.98]}` at
-every corner). The other runs were made by hand with `signoff sim ... --corner P --at temp=T
---at vdd=V`, or with the block testbench edited for that corner.
+The locked corners pair slow with hot and fast with cold. Each block's shortest bench was also
+run at the crossings that they leave out. The bias switch, the array header and the cell's
+hold SNM carry them as rows of their own, judged in the sign-off run. The other figures come
+from `signoff sim ... --corner P --at temp=T --at vdd=V` on the tree of this release, as the
+last column says. The bias switch and array header figures are from the `.ci/run` above.
 
-| block | bench | ss -40 C 1.62 V | ff 125 C 1.62 V | fs 125 C 1.62 V | sf -40 C 1.62 V | sf -40 C 1.98 V |
+| block | bench, figure | ss -40 C 1.62 V | ff 125 C 1.62 V | fs 125 C 1.62 V | sf -40 C 1.62 V | run |
 |---|---|---|---|---|---|---|
-| bias switch | bias_switch, entry / wake ns | 4.70 / 4.07 | 4.32 / 3.71 | 5.58 / 4.77 | 3.87 / 3.44 | 2.61 / 2.30 |
-| array header | array_header, wake ns / wake kick mV | 16.84 / 48.9 | 8.93 / 105.5 | 11.05 / 123.6 | 14.06 / 41.5 | 8.07 / 77.8 |
-| array, extracted | array_read, read_ns | 1.216 | 0.770 | 1.024 | 0.946 | 0.648 |
-| pocket | pocket testbench, errors (own card against the PDK's, current balance) | 0 | 0 | 0 | 0 | (no VDD in the bench) |
-| bitcell | snm at VRET, mean - 3 sigma of 30 samples, mV | 121.8 | 229.9 | 178.5 | 74.4 | (no VDD in the bench) |
-| bitcell | drv, error_mv / worst256_mv, 2 samples, schematic | not measured | 3.2 / 137.0 | 3.1 / 248.7 | not measured | (no VDD in the bench) |
-| sequencer | sequencer testbench, errors | 0 | 0 | 0 | 0 | 0 |
-| whole circuit | rw, errors / read access ns, extracted array | 0 / 2.37 | 0 / 1.437 | 0 / 1.871 | 0 / 1.846 | 0 / 1.205 |
-| whole circuit | standby, errors / wake ns, extracted array | 0 / 112.28 | | | | |
-| whole circuit | startup, errors, extracted array | | | | 0 | |
+| bias switch | bias_switch, entry / wake ns | 4.327 / 3.758 | 3.914 / 3.389 | 4.923 / 4.120 | 3.690 / 3.268 | sign-off rows, schematic |
+| array header | array_header, wake ns / re-entry ns | 14.407 / 80.968 | 8.012 / 59.241 | 9.465 / 71.126 | 12.669 / 66.636 | sign-off rows, schematic |
+| bitcell | snm, hold SNM at 0.6 V, mean - 3 sigma of 30 samples, mV | 220.0 | 229.8 | 178.4 | 160.8 | sign-off rows at -40 and 125 C, schematic bitcell |
+| bitcell | drv, model worst of 256 mV | 197.6 (model only) | 154.2 (125 C row) | 257.5 | the model does not apply | drv_cold_model at -40 C and drv at 125 C, `signoff sim` at fs, schematic bitcell and model |
+| array | array_read, read_ns | 1.101 | 0.707 | 0.959 | 0.839 | `signoff sim` of a copy of the array configuration with sf and fs added, extracted array |
+| whole circuit | rw, errors / read access ns | 0 / 2.473 | 0 / 1.497 | 0 / 1.923 | 0 / 1.941 | `signoff sim`, extracted array, at the KLU pivot threshold of 0.1 that rw at tt showed to give the same figures as 0.5 |
 
-The standby bench at ss -40 C 1.62 V first failed its hold check, because its judged hold
-began before the array rail had settled. After the hold was lengthened, as `doc/failures.rst`
-describes, it read every word back, woke in 112.28 ns and held VDDA within 0.3 mV of VRET and
-PWA at VNB through the judged hold. The startup bench ran at sf -40 C 1.62 V, the crossing at
-which the rw bench had misread under trapezoidal integration, with 0 errors. Both runs used
-the decks with KLU described under CPU time, and the rw bench, run again with them at the four
-1.62 V crossings, gave the same errors and read access times as the table. The empty cells of the whole-circuit rows were not
-run.
-
-The crossing runs above were made with the write access devices at minimum length. After
-they were lengthened to 0.25 um, the rw bench was run again at fs -40 C 1.62 V, the locked
-corner where a write is hardest, and at sf -40 C 1.62 V, with 0 errors and 1.861 and 1.85 ns.
-The standby bench at ss -40 C 1.62 V (0 errors, wake 112.28 ns), the startup bench at sf
--40 C 1.62 V (0 errors), and the snm and array_read benches at all four 1.62 V crossings were
-also run again, and snm and array_read gave the figures of the table. The drv bench has its
-rows at 125 C. At -40 C it fails its own check, because the flips of its VDDA ramp still moved
-by more than 1 mV after four halvings of the ramp rate (to a 19.2 s ramp): the leakage that
-moves the storage nodes is too small there for a transient ramp. The bias switch, array
-header and the other rw crossings were not repeated. The drv bench, whose rows name ss, tt and ff, was
-also run at sf and fs at 125 C, where the latch is skewed (the datasheet gives the figures).
-
-The bias switch failed at first (1.4 us entry at ss -40 C 1.62 V and about 30 us at sf -40 C
-1.62 V), the array header's wake missed its 20 ns step at ss and sf -40 C 1.62 V, and the
-whole circuit misread its first word at sf -40 C 1.62 V through a numerical event in the
-trapezoidal integration. The figures above are those after the repairs described in
-`doc/failures.rst`. The bias switch and array header figures are from their rows in the CI run
-above (schematic), the array figures from `signoff sim` of its configuration with sf and fs
-corners added in a scratch copy, the snm, sequencer and pocket figures from hand runs on the
-schematic, and the rw
-and standby figures from hand runs on the extracted array with gear integration.
+The snm bench has no VDD, so its crossing columns are its temperature ends. The standby bench
+at ss -40 C 1.62 V and the startup bench at sf -40 C 1.62 V were run on the earlier tile, with 0
+errors, and not again on this one.
 
 ## Setting up and running
 
@@ -120,7 +116,7 @@ SIGNOFF PASS is signed off.
 | `make rw` | builds everything and runs the whole circuit writing and reading checkerboard words at tt |
 | `make test` | runs the tests of the measurement code, the DRV model and the logic benches' readers |
 | `make blocks` | runs the block testbenches in `benches/blocks/` at tt |
-| `make records` | runs the same-address read and the power bench at gmin 1e-16 at tt |
+| `make records` | runs the same-address read, the power bench at gmin 1e-16 at tt, and the snm bench at gmin 1e-16 at sf -40 C |
 | `make plots` | runs the benches behind the datasheet's curves into `build/plots/` and draws them, with the array's layout, into `doc/` |
 | `make signoff` | runs every bench at every corner and judges each row |
 | `signoff run signoff/array.toml` | DRC, LVS and extraction of the drawn array, its read row and its layout fault |
@@ -131,40 +127,46 @@ SIGNOFF PASS is signed off.
 | folder | contents |
 |---|---|
 | `cells/` | one block a file, hand-written SPICE subcircuits; `array.spice` (flat, from `bitcell.spice`) and `hayret.spice` are typed out by `scripts/gen_netlists.py` |
-| `scripts/` | netlist and host-program generators, the array's drawing script (`draw_array.py`, klayout.db), the datasheet's plots and the logic benches |
+| `layout/` | one klayout.db script a drawn block; `array.py` draws the bitcell tile and the 16 x 16 array in its pocket |
+| `scripts/` | netlist and host-program generators, the datasheet's plots and the logic benches |
 | `rtl/` | the standby sequencer in SystemVerilog, mapped to the PDK's standard cells by `scripts/synth_sequencer.tcl` and `scripts/netlist_sequencer.py` |
 | `tb/` | the sequencer's self-checking Icarus testbench and its reset test, run on the RTL and the mapped netlist by `scripts/sequencer_bench.py` |
 | `flow/` | the sequencer's configuration and constraints for the stock OpenROAD flow, run by `scripts/flow_sequencer.py` |
-| `model/` | the DRV model of the cell and the drv bench that fits it and compares it with transistors (`python3 -m model.bench`) |
+| `model/` | the DRV model of the cell and the drv bench that fits it and compares it with transistors (`python3 -m model.bench`), with its cold searches (`--search dc`, `--search none`) |
 | `benches/` | ngspice decks; `benches/stim/` holds the host programs typed out by `scripts/gen_stimulus.py` from `hayret/stimulus.py`; `benches/blocks/` holds block testbenches run by `make blocks` |
 | `hayret/` | host programs and the measurement code that turns waveforms into figures |
 | `signoff/` | the sign-off configurations of the whole circuit and of the drawn array, the locked limits and the pending list |
 | `tests/` | tests of the measurement code, the DRV model and the logic benches' readers, their inputs (`tests/cases/`) and the planted faults |
-| `doc/` | datasheet, design review and design failures |
+| `doc/` | datasheet, design review, design failures, and the records of the attempts behind a row that is out of reach (`doc/records/`) |
 
-## CPU time of the benches
+## CPU time
 
-The whole `.ci/run` took 35.7 minutes on 8 cores in the run of commit 68db930 (about 165
-CPU-minutes). Most of it is the 18 whole-circuit runs, six at once because each holds about
-3.1 GB. With ngspice's default solver six at once ran each about 1.8 times slower than one
-alone, because they share memory bandwidth. With KLU the rw deck took 4.5 min alone at tt and
-4.0 to 5.9 min six at once. The whole-circuit decks solve with KLU (`doc/failures.rst` gives
-the timing that led to it), and the power deck starts from initial conditions and steps up to
-5 ns in its stopped-clock windows. The run before these changes took 83 minutes (452
-CPU-minutes).
+The `.ci/run` of commit 55bbf91 took 57.1 minutes on 8 cores under time(1), with 304.3 minutes
+of user and 3.7 minutes of system time, 308 CPU-minutes in all. That is over the 200
+CPU-minutes within which the run would land on a machine with two cores. The run of commit
+68db930, before the tile was redrawn, took 35.7 minutes and about 165 CPU-minutes.
+
+Most of the time is the whole-circuit runs, six at once because each holds about 3.1 GB. They
+run about twice as long as before. In two rw runs at tt side by side the redrawn array took
+395 s of analysis against 344 s for the earlier one, with the same time points, because its
+matrix factors more slowly, and the KLU pivot threshold went from 0.1 to 0.5 to keep the power
+deck from stalling at 125 C (`doc/failures.rst`). The new rows add about 22 CPU-minutes. The
+standby and startup programs, 177 of the 308 minutes, are where the run must be shortened.
 
 | bench | runs | wall time of one run, six at once |
 |---|---|---|
-| rw | 5 corners | 4.0 to 5.9 min |
-| startup | 5 corners | 8.7 to 11.3 min |
-| standby | 5 corners | 9.1 to 13.8 min |
-| power | 2 (27 and 125 C) | 3.1 and 3.3 min |
-| energy | 1 | 14.0 min |
-| bias_switch | 5 corners x 4 crossings | 1 s |
-| array_header | 5 corners x 4 crossings | 24 to 32 s |
-| snm | 5 corners x 30 mismatch samples | under 1 s |
-| drv | 3 corners x 2 mismatch samples | 35 to 39 s |
+| standby | 5 corners | 15.2 to 29.5 min |
+| startup | 5 corners | 11.0 to 16.2 min |
+| rw | 5 corners | 7.1 to 11.6 min |
+| power | 2 (27 and 125 C) | 6.8 and 4.5 min |
+| energy | 1 | 6.0 min |
+| array_header | 5 corners x 4 crossings | about 53 s |
+| drv | 3 corners x 2 mismatch samples | about 85 s |
+| drv_cold_model | 4 corners x 2 mismatch samples | about 49 s |
+| drv_cold | 2 mismatch samples | about 63 s |
+| snm | 900 runs of the three SNM rows | under 1 s each, 8.8 min in all |
+| bias_switch | 5 corners x 4 crossings | about 1 s |
+| flow | 1 | 78 s |
 | sequencer | 1 | under 1 s |
-| flow | 1 | 52 s |
-| planted faults (snm, drv at 3 corners x 2 samples, sequencer) | 3 | 88 s in all |
-| array configuration (DRC, LVS, extraction, array_read at 3 corners, fault) | 1 | about 3 min |
+| planted faults (snm, drv, sequencer) | 3 | 251 s in all |
+| array configuration (DRC, LVS, extraction, array_read at 3 corners, fault) | 1 | about 4.3 min |
