@@ -433,7 +433,9 @@ The drawn junction areas raised every DRV. With the areas that the schematic had
 before the cell was drawn, the highest DRV of the tt sample was 115.3 mV on transistors, the
 worst of 256 was 133.5 mV at tt and 248.7 mV at fs, and the model error was at most 4.8 mV.
 The drawn pull-up drain is 0.277 um2 against the 0.122 um2 assumed, and its junction to the
-n-well feeds the low node from VDDA.
+n-well feeds the low node from VDDA. With only that drain set back to 0.122 um2 and 1.13 um,
+the tt sample's highest DRV fell to 100.2 and 105.8 mV and the worst of 256 at fs to 243.7 mV
+(drv bench, a copy of the bitcell, a hand run).
 
 .. image:: drv_distribution.png
    :alt: DRV of the mismatch sample at ss, tt and ff, 125 C, transistors against the model

@@ -213,7 +213,8 @@ Each entry is a failure met while the design was built, with its cause and its f
        rose to 257.5 mV (249.2 mV for the second sample), over the 250 mV of the stretch row, at
        a corner that the row does not name (ss, tt and ff give at most 167.4 mV).
      - The drawn pull-up drain is 0.277 um2 against the 0.122 um2 that the schematic assumed,
-       and its junction to the n-well feeds the low node from VDDA.
+       and its junction to the n-well feeds the low node from VDDA. With only that drain set
+       back to 0.122 um2, the worst of 256 at fs was 243.7 mV (drv bench, a hand run).
      - Not mended. The pull-up drain is close to the smallest that a contacted diffusion of
        0.84 um allows.
    * - Transistor DRV at -40 C, first attempt: the drv bench's VDDA ramp could not settle. The
