@@ -273,4 +273,7 @@ Each entry is a failure met while the design was built, with its cause and its f
        factoring. On the earlier tile at 0.1 the rw deck had taken 4.5 minutes alone. The new
        rows add about 22 CPU-minutes (SNM rows 8.8, cold DRV 8.6, the longer power hold 5).
      - Not mended. The standby and startup programs, 177 of the 308 minutes, are the place to
-       shorten, without losing what their rows judge.
+       shorten, without losing what their rows judge. The pivot threshold costs too: rw at ss,
+       run alone after the sign-off run, took 508.9 s of analysis at 0.5 against 352.6 s at 0.1
+       and 351.1 s at 0.3, with the same time points, and 0.3 also takes the power deck's first
+       20 ns at 125 C in 482 iterations. A whole run at 0.3 was not made.

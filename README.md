@@ -150,8 +150,10 @@ Most of the time is the whole-circuit runs, six at once because each holds about
 run about twice as long as before. In two rw runs at tt side by side the redrawn array took
 395 s of analysis against 344 s for the earlier one, with the same time points, because its
 matrix factors more slowly, and the KLU pivot threshold went from 0.1 to 0.5 to keep the power
-deck from stalling at 125 C (`doc/failures.rst`). The new rows add about 22 CPU-minutes. The
-standby and startup programs, 177 of the 308 minutes, are where the run must be shortened.
+deck from stalling at 125 C (`doc/failures.rst`). The threshold of 0.5 costs time of its own: rw at ss, run alone afterwards, took 508.9 s of
+analysis at 0.5 against 351.1 s at 0.3, which also keeps the power deck from stalling, but no
+whole run has been made at 0.3. The new rows add about 22 CPU-minutes. The standby and startup
+programs, 177 of the 308 minutes, are where the run must be shortened.
 
 | bench | runs | wall time of one run, six at once |
 |---|---|---|
