@@ -18,10 +18,15 @@ xdut clk we wa0 wa1 wa2 wa3 re ra0 ra1 ra2 ra3
 
 .include $ROOT/benches/integration.sp
 
-* the step is bounded at 0.5 ns; edges are still resolved by the local error control
+* bypass: a device whose terminal voltages moved less than the tolerances keeps its last
+* evaluation; most of the array is idle at any time. at tt the figures moved by 0.2% or less
+.option bypass=1
+
+* the step is bounded at 2 ns, which only the flat stretches between edges reach; edges are
+* resolved by the local error control
 * uic skips the operating point, which at ff fell into gmin stepping for over half an hour;
 * the preloaded words are initial conditions and reset settles everything else
-.tran 20p {tstop} 0 500p uic
+.tran 20p {tstop} 0 2n uic
 
 .control
 set num_threads=1

@@ -185,16 +185,20 @@ ENTRY_STEP_BIAS = 6
 WAKE_STEP_BIAS = 2
 
 
+# entry ends at the eighth rise that samples sleep high, where asleep rises, and the host
+# stops the clock after it
+ENTRY_RISES = 8
+
 # the array rail settles at VRET up to 90 ns after ret rises (ss, 1.62 V), so only the last
-# cycles of the stopped-clock hold are judged
-HOLD_CYCLES = 8
+# cycles of the stopped-clock hold are judged, from 120 ns after ret rises
+HOLD_CYCLES = 10
 JUDGED_HOLD_CYCLES = 5
 
 
 def standby_program(hold_cycles=HOLD_CYCLES):
     """Entry with an access in the cycle that samples sleep, a hold with clk stopped, wake, reads."""
     program = Program()
-    written = [0, 5, 10]
+    written = [0]
     last = 15
     first_after_wake = 3
     for word in range(WORDS):
@@ -207,7 +211,7 @@ def standby_program(hold_cycles=HOLD_CYCLES):
     # the host sees ready still high at the rise that samples sleep, so it launches one more access
     program.marks["sleep"] = program.idle(1, sleep=1)
     program.access(write=(last, stored_word(last)), read=0, sleep=1)
-    program.idle(8, sleep=1)
+    program.idle(ENTRY_RISES - 2, sleep=1)
     program.marks["stop"] = program.idle(hold_cycles, clock=False, sleep=1)
     program.marks["hold"] = (program.marks["stop"] - JUDGED_HOLD_CYCLES + 1, program.marks["stop"] + 1)
 
@@ -289,10 +293,10 @@ def startup_program(ramp=1e-6):
     program.marks["second"] = program.idle(1)
 
     # reset with the clock stopped after asleep, so bias and ret are high when it lands
-    program.idle(10, sleep=1)
+    program.idle(ENTRY_RISES, sleep=1)
     program.idle(2, clock=False, sleep=1)
     program.marks["stopped"] = program.idle(4, clock=False, sleep=0, rst_n=0)
-    program.idle(5, rst_n=1)
+    program.idle(RESET_CYCLES - 2, rst_n=1)
     program.access(write=(12, 0x5AC3))
     program.access(read=12)
     program.access(read=9)
