@@ -272,8 +272,26 @@ Each entry is a failure met while the design was built, with its cause and its f
        against 344 s for the earlier one, with the same time points and 153 against 103 s of
        factoring. On the earlier tile at 0.1 the rw deck had taken 4.5 minutes alone. The new
        rows add about 22 CPU-minutes (SNM rows 8.8, cold DRV 8.6, the longer power hold 5).
-     - Not mended. The standby and startup programs, 177 of the 308 minutes, are the place to
-       shorten, without losing what their rows judge. The pivot threshold costs too: rw at ss,
-       run alone after the sign-off run, took 508.9 s of analysis at 0.5 against 352.6 s at 0.1
-       and 351.1 s at 0.3, with the same time points, and 0.3 also takes the power deck's first
-       20 ns at 125 C in 482 iterations. A whole run at 0.3 was not made.
+       Six runs at once also cost more than six runs: of six identical rw runs started
+       together, three took 552 to 562 s and three 360 to 362 s, all with the same 10,369
+       iterations and about 150 s of device evaluation, the slow three spending 344 to 351 s
+       factoring against 143 to 149 s. Four at once took 340 to 358 s each, and one alone
+       302 s. The runs share the last-level cache.
+     - The standby program writes one word before entry instead of three, stops the clock at
+       the rise that raises asleep and keeps it stopped for ten cycles, of which the last five
+       are judged from 120 ns after ret rises, as before. The startup program reaches asleep in
+       eight clocked cycles and gives its last reset four cycles before the next access, as the
+       first reset has. The rw, standby, startup and energy decks bypass devices whose
+       terminals have not moved, and step at most 2 ns (4 ns in startup, whose supply ramps
+       over 1 us). At tt the standby deck took 658 s of CPU against 880 s and startup 532 s
+       against 689 s, and rw took 10,369 Newton iterations against 11,511 with 149 against
+       205 s of device evaluation; their figures moved by 0.2% or less. The power deck keeps
+       its settings, because bypass moved its standby figure by 7% (0.548 against 0.512 nW).
+       CI runs at most four at once. The pivot
+       threshold stays at 0.5: at 0.3 the standby deck at tt, beside five other runs, was still
+       running after 18 CPU-minutes, where at 0.5 it took 14.7. The whole run then took
+       253 CPU-minutes (70.9 minutes on 8 cores), 188 of them whole-circuit runs by the sum of
+       their wall times (241 before). Not yet under 200: four at once still slow each other
+       (standby at tt took 1054 s in that run, against 658 s of CPU for the same deck in an
+       earlier run whose factoring was not slowed), and the array header bench takes 18
+       CPU-minutes at its 50 ps step.

@@ -31,7 +31,7 @@ timing and standby sequence are described in [the datasheet](doc/datasheet.rst).
 
 ## Results
 
-Every row below comes from the `.ci/run` of commit 55bbf91 in a clean clone, with `../shared`
+Every row below comes from the `.ci/run` of commit 58319bc in a clean clone, with `../shared`
 beside it and an empty HOME: `signoff run signoff/hayret.toml` ended SIGNOFF OPEN, with every
 row met except drv_cold_bound, which is pending (below), and `signoff run signoff/array.toml`
 ended SIGNOFF PASS. A row's limit is the specification's where the specification sets it, and
@@ -49,7 +49,7 @@ blocks other than the array have no layout yet.
 | wake_to_read | 112.3 ns | 200 ns | ss | whole circuit, extracted array |
 | retention_snm | 178.4 mV | at least 50 mV | fs 125 C | schematic bitcell |
 | standby_power | 0.69% (0.63% at 125 C) | 20% | tt 27 C | whole circuit, extracted array |
-| read_energy | 2.985 pJ | 4 pJ | tt | whole circuit, extracted array |
+| read_energy | 2.981 pJ | 4 pJ | tt | whole circuit, extracted array |
 | drv_model_error | 3.3 mV | 25 mV | ss 125 C | schematic bitcell and model |
 | drv_worst_of_256 (stretch) | 167.4 mV | 250 mV | ss 125 C | model |
 | sequencer_bench, sequencer_reset | 0, 0 | 0 | | RTL and mapped netlist |
@@ -96,11 +96,15 @@ last column says. The bias switch and array header figures are from the `.ci/run
 | bitcell | snm, hold SNM at 0.6 V, mean - 3 sigma of 30 samples, mV | 220.0 | 229.8 | 178.4 | 160.8 | sign-off rows at -40 and 125 C, schematic bitcell |
 | bitcell | drv, model worst of 256 mV | 197.6 (model only) | 154.2 (125 C row) | 257.5 | the model does not apply | drv_cold_model at -40 C and drv at 125 C, `signoff sim` at fs, schematic bitcell and model |
 | array | array_read, read_ns | 1.101 | 0.707 | 0.959 | 0.839 | `signoff sim` of a copy of the array configuration with sf and fs added, extracted array |
-| whole circuit | rw, errors / read access ns | 0 / 2.473 | 0 / 1.497 | 0 / 1.923 | 0 / 1.941 | `signoff sim`, extracted array, at the KLU pivot threshold of 0.1 that rw at tt showed to give the same figures as 0.5 |
+| whole circuit | rw, errors / read access ns | 0 / 2.476 | 0 / 1.497 | 0 / 1.923 | 0 / 1.933 | `signoff sim`, extracted array, with the bench settings of this release |
+| whole circuit | standby, errors / wake to read ns | 0 / 112.38 | not run | not run | not run | `signoff sim`, extracted array |
+| whole circuit | startup, errors | not run | not run | not run | 0 | `signoff sim`, extracted array |
 
-The snm bench has no VDD, so its crossing columns are its temperature ends. The standby bench
-at ss -40 C 1.62 V and the startup bench at sf -40 C 1.62 V were run on the earlier tile, with 0
-errors, and not again on this one.
+The snm bench has no VDD, so its crossing columns are its temperature ends. The standby and
+startup benches take 8 to 23 CPU-minutes a run, so each ran at one crossing, the one where it
+had failed before (`doc/failures.rst`): standby at ss -40 C 1.62 V, where its hold check had
+failed, and startup at sf -40 C 1.62 V, where the first read after reset had once returned
+0x0000. In that standby run the array rail was 0.2 mV from VRET in the judged hold.
 
 ## Setting up and running
 
@@ -141,34 +145,36 @@ SIGNOFF PASS is signed off.
 
 ## CPU time
 
-The `.ci/run` of commit 55bbf91 took 57.1 minutes on 8 cores under time(1), with 304.3 minutes
-of user and 3.7 minutes of system time, 308 CPU-minutes in all. That is over the 200
+The `.ci/run` of commit 58319bc took 70.9 minutes on 8 cores under time(1), with 249.3 minutes
+of user and 3.7 minutes of system time, 253 CPU-minutes in all. That is still over the 200
 CPU-minutes within which the run would land on a machine with two cores. The run of commit
-68db930, before the tile was redrawn, took 35.7 minutes and about 165 CPU-minutes.
+55bbf91 took 57.1 minutes and 308 CPU-minutes, and the run of commit 68db930, before the tile
+was redrawn, about 165.
 
-Most of the time is the whole-circuit runs, six at once because each holds about 3.1 GB. They
-run about twice as long as before. In two rw runs at tt side by side the redrawn array took
-395 s of analysis against 344 s for the earlier one, with the same time points, because its
-matrix factors more slowly, and the KLU pivot threshold went from 0.1 to 0.5 to keep the power
-deck from stalling at 125 C (`doc/failures.rst`). The threshold of 0.5 costs time of its own: rw at ss, run alone afterwards, took 508.9 s of
-analysis at 0.5 against 351.1 s at 0.3, which also keeps the power deck from stalling, but no
-whole run has been made at 0.3. The new rows add about 22 CPU-minutes. The standby and startup
-programs, 177 of the 308 minutes, are where the run must be shortened.
+Most of the time is the whole-circuit runs, which run about twice as long on the redrawn
+array as on the earlier one (`doc/failures.rst`). Since 55bbf91 the standby and startup
+programs are shorter, the logic benches bypass idle devices and step at most 2 ns (4 ns in
+startup), and CI runs at most four runs at once, because six at once made some runs spend
+2.4 times as long factoring as the others. The whole-circuit runs took 188 minutes by the
+sum of their wall times, against 241. Four at once still slow each other: standby at tt took
+1054 s in the CI run, against 658 s of CPU for the same deck in an earlier run whose factoring
+was not slowed. The array header bench, 20 runs of about 53 s at a 50 ps step, is the largest
+of the rest.
 
-| bench | runs | wall time of one run, six at once |
+| bench | runs | wall time of one run, four at once |
 |---|---|---|
-| standby | 5 corners | 15.2 to 29.5 min |
-| startup | 5 corners | 11.0 to 16.2 min |
-| rw | 5 corners | 7.1 to 11.6 min |
-| power | 2 (27 and 125 C) | 6.8 and 4.5 min |
-| energy | 1 | 6.0 min |
-| array_header | 5 corners x 4 crossings | about 53 s |
-| drv | 3 corners x 2 mismatch samples | about 85 s |
-| drv_cold_model | 4 corners x 2 mismatch samples | about 49 s |
-| drv_cold | 2 mismatch samples | about 63 s |
-| snm | 900 runs of the three SNM rows | under 1 s each, 8.8 min in all |
+| standby | 5 corners | 10.0 to 23.2 min |
+| startup | 5 corners | 7.7 to 11.4 min |
+| rw | 5 corners | 5.6 to 9.0 min |
+| power | 2 (27 and 125 C) | 4.8 and 6.6 min |
+| energy | 1 | 7.2 min |
+| array_header | 5 corners x 4 crossings | 52 to 55 s |
+| drv | 3 corners x 2 mismatch samples | about 85 s (timed in the run of 55bbf91) |
+| drv_cold_model | 4 corners x 2 mismatch samples | 45 to 47 s |
+| drv_cold | 2 mismatch samples | 22 and 48 s |
+| snm | 900 runs of the three SNM rows | 0.55 CPU-s each (90 runs timed apart), about 8 CPU-minutes in all |
 | bias_switch | 5 corners x 4 crossings | about 1 s |
-| flow | 1 | 78 s |
+| flow | 1 | 77 s |
 | sequencer | 1 | under 1 s |
-| planted faults (snm, drv, sequencer) | 3 | 251 s in all |
+| planted faults (snm, drv, sequencer) | 3 | 457 s in all |
 | array configuration (DRC, LVS, extraction, array_read at 3 corners, fault) | 1 | about 4.3 min |
