@@ -41,6 +41,11 @@ iwrite vdda vss pwl(0 0
 
 .option gmin=1e-15 method=gear
 
+* the step follows the local error at a tenth of the default truncation tolerance, up to
+* 1 ns, in place of a fixed 50 ps. at ff -40 c 1.98 v the kicks and the vret sink current
+* came within 0.5% of a 25 ps run (50 ps: within 1.5%), in 6 s of cpu against 52 s
+.option trtol=0.1
+
 * known start
 * uic skips the operating point, which at ff -40 c came only from the
 * transient fallback with the bias switch interlock near mid-rail. nodes not
@@ -56,7 +61,7 @@ iwrite vdda vss pwl(0 0
 .ic v(xbias.nor_s)=0 v(xbias.drive_s)={vnb} v(xbias.gate_s)=0
 .ic v(xbias.nor_n)={vnb} v(xbias.drive_n)=0 v(xbias.gate_n)={vnb}
 
-.tran 20p 4360n 0 50p uic
+.tran 20p 4360n 0 1n uic
 .csparam vsup={vdd}
 .csparam rail_vnb={vnb}
 .csparam rail_vret={vret}

@@ -209,7 +209,8 @@ wake of one cycle, or a reset during standby, is an ordinary entry.
 
 The figures are the range over every process corner at -40 and 125 C and 1.62 and 1.98 V
 (array_header bench, schematic, with the array's load as capacitors and the pocket's
-junctions). The largest sink current is at sf -40 C 1.98 V, and the slowest entry at ss
+junctions, CI run of 58319bc at a fixed 50 ps step; the bench's present step control gives
+every figure within 1.9% of these). The largest sink current is at sf -40 C 1.98 V, and the slowest entry at ss
 125 C 1.62 V. Before the delay was reset on wake, the entry after a one-cycle wake sank
 1.78 mA at sf 125 C 1.98 V and 2.28 mA at ff -40 C 1.98 V.
 

@@ -293,5 +293,8 @@ Each entry is a failure met while the design was built, with its cause and its f
        253 CPU-minutes (70.9 minutes on 8 cores), 188 of them whole-circuit runs by the sum of
        their wall times (241 before). Not yet under 200: four at once still slow each other
        (standby at tt took 1054 s in that run, against 658 s of CPU for the same deck in an
-       earlier run whose factoring was not slowed), and the array header bench takes 18
-       CPU-minutes at its 50 ps step.
+       earlier run whose factoring was not slowed), and the array header bench took 18
+       CPU-minutes at its fixed 50 ps step. That bench now steps by its local error at a tenth
+       of the default truncation tolerance, up to 1 ns. Its 20 runs took 114 CPU-seconds
+       against 1056 s, every row still met, and every figure came within 1.9% of that CI run's
+       (`signoff sim` of the bench alone). The whole run was not made again after that.

@@ -70,6 +70,10 @@ blocks other than the array have no layout yet.
 | storage_balance (array configuration) | 1.69% | 10% | every corner | extracted array |
 | read_bitline_balance (array configuration) | 0.10% | 10% | every corner | extracted array |
 
+The header rows come from that run, in which the array_header bench stepped at a fixed 50 ps.
+It now sets its step by the local error (CPU time, below); a `signoff sim` of that bench alone
+met every header row at all 20 conditions, with every figure within 1.9% of the table's.
+
 The array configuration also passes DRC in KLayout and Magic and matches the array's schematic
 in LVS (2048 devices, 83 ports). The planted faults are all caught: a read bitline via left out
 of the cell (LVS), a pull-up gate tied to its own output (retention_snm, -99.5 mV), the nfet
@@ -158,8 +162,11 @@ startup), and CI runs at most four runs at once, because six at once made some r
 2.4 times as long factoring as the others. The whole-circuit runs took 188 minutes by the
 sum of their wall times, against 241. Four at once still slow each other: standby at tt took
 1054 s in the CI run, against 658 s of CPU for the same deck in an earlier run whose factoring
-was not slowed. The array header bench, 20 runs of about 53 s at a 50 ps step, is the largest
-of the rest.
+was not slowed. The array header bench took 20 runs of about 53 s at a fixed 50 ps step. After
+that run it moved to steps set by its local error at a tenth of the default truncation
+tolerance, up to 1 ns, and its 20 runs took 114 CPU-seconds against 1056 s, with every row met
+and every figure within 1.9% of the CI run's (`signoff sim` of that bench alone). The whole run
+was not made again, so the 253 CPU-minutes above are still the measured figure.
 
 | bench | runs | wall time of one run, four at once |
 |---|---|---|
@@ -168,7 +175,7 @@ of the rest.
 | rw | 5 corners | 5.6 to 9.0 min |
 | power | 2 (27 and 125 C) | 4.8 and 6.6 min |
 | energy | 1 | 7.2 min |
-| array_header | 5 corners x 4 crossings | 52 to 55 s |
+| array_header | 5 corners x 4 crossings | 52 to 55 s at a 50 ps step; about 6 s with the present step control, in a separate run |
 | drv | 3 corners x 2 mismatch samples | about 85 s (timed in the run of 55bbf91) |
 | drv_cold_model | 4 corners x 2 mismatch samples | 45 to 47 s |
 | drv_cold | 2 mismatch samples | 22 and 48 s |
