@@ -200,17 +200,16 @@ wake of one cycle, or a reset during standby, is an ordinary entry.
      - largest distance of PWA from VNB
    * - after a completed wake
      - 0.10 to 0.51 mA
-     - 81.0 ns at most
+     - 80.9 ns at most
      - 26.1 mV at most
    * - 20 ns after a wake of one cycle
-     - 0.10 to 0.51 mA, at most 1.001 times the entry's
-     - 81.0 ns at most
+     - 0.10 to 0.51 mA, at most 1.003 times the entry's
+     - 80.9 ns at most
      - 26.1 mV at most
 
 The figures are the range over every process corner at -40 and 125 C and 1.62 and 1.98 V
 (array_header bench, schematic, with the array's load as capacitors and the pocket's
-junctions, CI run of 58319bc at a fixed 50 ps step; the bench's present step control gives
-every figure within 1.9% of these). The largest sink current is at sf -40 C 1.98 V, and the slowest entry at ss
+junctions). The largest sink current is at sf -40 C 1.98 V, and the slowest entry at ss
 125 C 1.62 V. Before the delay was reset on wake, the entry after a one-cycle wake sank
 1.78 mA at sf 125 C 1.98 V and 2.28 mA at ff -40 C 1.98 V.
 
@@ -633,7 +632,7 @@ Results
 Every row is listed with its worst figure, the corner where it occurs, what was simulated and
 the bench. The whole-circuit benches simulate the extracted array with every other block as a
 transistor schematic. Every figure comes from the whole ``signoff run`` of
-``signoff/hayret.toml`` made by ``.ci/run`` in a clean clone of commit 58319bc, with
+``signoff/hayret.toml`` made by ``.ci/run`` in a clean clone of commit 681d6ff, with
 ``../shared`` beside it and an empty HOME, which ended SIGNOFF OPEN with drv_cold_bound as its
 only open item. The project's own rows on the bias switch and the array header are judged at
 every process corner and every crossing of -40 and 125 C with 1.62 and 1.98 V (20 conditions).
@@ -805,14 +804,14 @@ every process corner and every crossing of -40 and 125 C with 1.62 and 1.98 V (2
    * - header_wake, header_entry, header_reentry
      - array rail on VDD at wake, on VRET at entry and at the entry after a one-cycle wake
      - 20 ns, 100 ns, 100 ns
-     - 14.407 ns (ss -40 C 1.62 V), 81.009 and 80.999 ns (ss 125 C 1.62 V)
+     - 14.411 ns (ss -40 C 1.62 V), 80.866 and 80.857 ns (ss 125 C 1.62 V)
      - worst of 20
      - schematic
      - array_header
    * - header_wake_kick, header_entry_kick, header_reentry_kick
      - p-well kick while VDDA moves
      - 200 mV
-     - 127.3, 26.1 and 26.1 mV
+     - 127.5, 26.1 and 26.1 mV
      - fs 125 C 1.98 V
      - schematic
      - array_header

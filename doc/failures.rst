@@ -287,14 +287,14 @@ Each entry is a failure met while the design was built, with its cause and its f
        against 689 s, and rw took 10,369 Newton iterations against 11,511 with 149 against
        205 s of device evaluation; their figures moved by 0.2% or less. The power deck keeps
        its settings, because bypass moved its standby figure by 7% (0.548 against 0.512 nW).
-       CI runs at most four at once. The pivot
-       threshold stays at 0.5: at 0.3 the standby deck at tt, beside five other runs, was still
-       running after 18 CPU-minutes, where at 0.5 it took 14.7. The whole run then took
+       CI runs at most four at once. The pivot threshold stays at 0.5: at 0.3 the standby deck
+       at tt, beside five other runs, was still running after 18 CPU-minutes, where at 0.5 it
+       took 14.7. The whole run then took
        253 CPU-minutes (70.9 minutes on 8 cores), 188 of them whole-circuit runs by the sum of
-       their wall times (241 before). Not yet under 200: four at once still slow each other
-       (standby at tt took 1054 s in that run, against 658 s of CPU for the same deck in an
-       earlier run whose factoring was not slowed), and the array header bench took 18
-       CPU-minutes at its fixed 50 ps step. That bench now steps by its local error at a tenth
-       of the default truncation tolerance, up to 1 ns. Its 20 runs took 114 CPU-seconds
-       against 1056 s, every row still met, and every figure came within 1.9% of that CI run's
-       (`signoff sim` of the bench alone). The whole run was not made again after that.
+       their wall times (241 before), and the array header bench 18 at its fixed 50 ps step.
+       That bench now steps by its local error at a tenth of the default truncation tolerance,
+       up to 1 ns. At ff -40 C 1.98 V its kicks and VRET sink current came within 0.5% of a
+       25 ps run, where 50 ps came within 1.5%, and its 20 runs take 114 CPU-seconds against
+       1056 s. The whole run then took 230 CPU-minutes (65.0 minutes). Not yet under 200:
+       four runs at once still slow each other unevenly (rw at ff took 394 s in one run and
+       666 s in the next, standby at tt 1054 s and 693 s).

@@ -31,7 +31,7 @@ timing and standby sequence are described in [the datasheet](doc/datasheet.rst).
 
 ## Results
 
-Every row below comes from the `.ci/run` of commit 58319bc in a clean clone, with `../shared`
+Every row below comes from the `.ci/run` of commit 681d6ff in a clean clone, with `../shared`
 beside it and an empty HOME: `signoff run signoff/hayret.toml` ended SIGNOFF OPEN, with every
 row met except drv_cold_bound, which is pending (below), and `signoff run signoff/array.toml`
 ended SIGNOFF PASS. A row's limit is the specification's where the specification sets it, and
@@ -61,18 +61,14 @@ blocks other than the array have no layout yet.
 | drv_cold_bound | pending: 305.3 mV in one of two runs, the other lost its operating point | 540 mV | tt -40 C | schematic bitcell |
 | bias_entry, bias_wake | 5.206 ns, 4.476 ns | 10 ns | ss 125 C 1.62 V | schematic |
 | bias_overlap, bias_errors | 0, 0 | 0 | 20 conditions | schematic |
-| header_wake, header_entry | 14.407 ns, 81.009 ns | 20 ns, 100 ns | ss -40 C, ss 125 C, 1.62 V | schematic |
-| header_reentry | 80.999 ns | 100 ns | ss 125 C 1.62 V | schematic |
-| header_wake_kick, header_entry_kick, header_reentry_kick | 127.3 mV, 26.1 mV, 26.1 mV | 200 mV | fs 125 C 1.98 V | schematic |
+| header_wake, header_entry | 14.411 ns, 80.866 ns | 20 ns, 100 ns | ss -40 C, ss 125 C, 1.62 V | schematic |
+| header_reentry | 80.857 ns | 100 ns | ss 125 C 1.62 V | schematic |
+| header_wake_kick, header_entry_kick, header_reentry_kick | 127.5 mV, 26.1 mV, 26.1 mV | 200 mV | fs 125 C 1.98 V | schematic |
 | header_droop, header_powerup | 2.86%, 0 mV | 5%, 50 mV | sf -40 C 1.62 V | schematic |
 | header_overlap, header_reentry_overlap, header_errors | 0, 0, 0 | 0 | 20 conditions | schematic |
 | read_path (array configuration) | 1.120 ns | 1.5 ns | ss | extracted array |
 | storage_balance (array configuration) | 1.69% | 10% | every corner | extracted array |
 | read_bitline_balance (array configuration) | 0.10% | 10% | every corner | extracted array |
-
-The header rows come from that run, in which the array_header bench stepped at a fixed 50 ps.
-It now sets its step by the local error (CPU time, below); a `signoff sim` of that bench alone
-met every header row at all 20 conditions, with every figure within 1.9% of the table's.
 
 The array configuration also passes DRC in KLayout and Magic and matches the array's schematic
 in LVS (2048 devices, 83 ports). The planted faults are all caught: a read bitline via left out
@@ -96,7 +92,7 @@ last column says. The bias switch and array header figures are from the `.ci/run
 | block | bench, figure | ss -40 C 1.62 V | ff 125 C 1.62 V | fs 125 C 1.62 V | sf -40 C 1.62 V | run |
 |---|---|---|---|---|---|---|
 | bias switch | bias_switch, entry / wake ns | 4.327 / 3.758 | 3.914 / 3.389 | 4.923 / 4.120 | 3.690 / 3.268 | sign-off rows, schematic |
-| array header | array_header, wake ns / re-entry ns | 14.407 / 80.968 | 8.012 / 59.241 | 9.465 / 71.126 | 12.669 / 66.636 | sign-off rows, schematic |
+| array header | array_header, wake ns / re-entry ns | 14.411 / 80.614 | 8.004 / 59.203 | 9.457 / 71.058 | 12.684 / 66.340 | sign-off rows, schematic |
 | bitcell | snm, hold SNM at 0.6 V, mean - 3 sigma of 30 samples, mV | 220.0 | 229.8 | 178.4 | 160.8 | sign-off rows at -40 and 125 C, schematic bitcell |
 | bitcell | drv, model worst of 256 mV | 197.6 (model only) | 154.2 (125 C row) | 257.5 | the model does not apply | drv_cold_model at -40 C and drv at 125 C, `signoff sim` at fs, schematic bitcell and model |
 | array | array_read, read_ns | 1.101 | 0.707 | 0.959 | 0.839 | `signoff sim` of a copy of the array configuration with sf and fs added, extracted array |
@@ -149,39 +145,36 @@ SIGNOFF PASS is signed off.
 
 ## CPU time
 
-The `.ci/run` of commit 58319bc took 70.9 minutes on 8 cores under time(1), with 249.3 minutes
-of user and 3.7 minutes of system time, 253 CPU-minutes in all. That is still over the 200
+The `.ci/run` of commit 681d6ff took 65.0 minutes on 8 cores under time(1), with 226.4 minutes
+of user and 3.6 minutes of system time, 230 CPU-minutes in all. That is still over the 200
 CPU-minutes within which the run would land on a machine with two cores. The run of commit
-55bbf91 took 57.1 minutes and 308 CPU-minutes, and the run of commit 68db930, before the tile
-was redrawn, about 165.
+58319bc took 70.9 minutes and 253 CPU-minutes, that of 55bbf91 57.1 minutes and 308, and that
+of 68db930, before the tile was redrawn, about 165.
 
 Most of the time is the whole-circuit runs, which run about twice as long on the redrawn
 array as on the earlier one (`doc/failures.rst`). Since 55bbf91 the standby and startup
 programs are shorter, the logic benches bypass idle devices and step at most 2 ns (4 ns in
-startup), and CI runs at most four runs at once, because six at once made some runs spend
-2.4 times as long factoring as the others. The whole-circuit runs took 188 minutes by the
-sum of their wall times, against 241. Four at once still slow each other: standby at tt took
-1054 s in the CI run, against 658 s of CPU for the same deck in an earlier run whose factoring
-was not slowed. The array header bench took 20 runs of about 53 s at a fixed 50 ps step. After
-that run it moved to steps set by its local error at a tenth of the default truncation
-tolerance, up to 1 ns, and its 20 runs took 114 CPU-seconds against 1056 s, with every row met
-and every figure within 1.9% of the CI run's (`signoff sim` of that bench alone). The whole run
-was not made again, so the 253 CPU-minutes above are still the measured figure.
+startup), the array header bench sets its step by its local error in place of a fixed 50 ps,
+and CI runs at most four runs at once, because six at once made some runs spend 2.4 times as
+long factoring as the others. Four at once still slow each other, unevenly: the same rw deck
+at ff took 394 s in the run of 58319bc and 666 s in that of 681d6ff, and standby at tt 1054 s
+and 693 s. The whole-circuit runs took 180 minutes by the sum of their wall times in the run
+of 681d6ff, 188 in that of 58319bc and 241 in that of 55bbf91.
 
-| bench | runs | wall time of one run, four at once |
+| bench | runs | wall time of one run, four at once, in the run of 681d6ff |
 |---|---|---|
-| standby | 5 corners | 10.0 to 23.2 min |
-| startup | 5 corners | 7.7 to 11.4 min |
-| rw | 5 corners | 5.6 to 9.0 min |
-| power | 2 (27 and 125 C) | 4.8 and 6.6 min |
-| energy | 1 | 7.2 min |
-| array_header | 5 corners x 4 crossings | 52 to 55 s at a 50 ps step; about 6 s with the present step control, in a separate run |
+| standby | 5 corners | 11.2 to 15.4 min |
+| startup | 5 corners | 8.7 to 14.8 min |
+| rw | 5 corners | 5.6 to 11.1 min |
+| power | 2 (27 and 125 C) | 7.3 and 6.3 min |
+| energy | 1 | 7.8 min |
+| array_header | 5 corners x 4 crossings | 5 to 8 s (52 to 55 s at the earlier 50 ps step) |
 | drv | 3 corners x 2 mismatch samples | about 85 s (timed in the run of 55bbf91) |
-| drv_cold_model | 4 corners x 2 mismatch samples | 45 to 47 s |
-| drv_cold | 2 mismatch samples | 22 and 48 s |
+| drv_cold_model | 4 corners x 2 mismatch samples | 51 to 59 s |
+| drv_cold | 2 mismatch samples | 56 and 79 s |
 | snm | 900 runs of the three SNM rows | 0.55 CPU-s each (90 runs timed apart), about 8 CPU-minutes in all |
 | bias_switch | 5 corners x 4 crossings | about 1 s |
-| flow | 1 | 77 s |
+| flow | 1 | 80 s |
 | sequencer | 1 | under 1 s |
-| planted faults (snm, drv, sequencer) | 3 | 457 s in all |
+| planted faults (snm, drv, sequencer) | 3 | 462 s in all |
 | array configuration (DRC, LVS, extraction, array_read at 3 corners, fault) | 1 | about 4.3 min |
