@@ -19,9 +19,7 @@ xdut clk we wa0 wa1 wa2 wa3 re ra0 ra1 ra2 ra3
 
 .include $ROOT/benches/integration.sp
 
-* bypass: a device whose terminal voltages moved less than the tolerances keeps its last
-* evaluation; most of the array is idle at any time. at tt the figures moved by 0.2% or less
-.option bypass=1
+.include $ROOT/benches/bypass.sp
 
 * the step is bounded at 4 ns, which the 1 us supply ramp reaches; edges are resolved by the
 * local error control
