@@ -632,7 +632,7 @@ Results
 Every row is listed with its worst figure, the corner where it occurs, what was simulated and
 the bench. The whole-circuit benches simulate the extracted array with every other block as a
 transistor schematic. Every figure comes from the whole ``signoff run`` of
-``signoff/hayret.toml`` made by ``.ci/run`` in a clean clone of commit 681d6ff, with
+``signoff/hayret.toml`` made by ``.ci/run`` in a clean clone of commit 5302578, with
 ``../shared`` beside it and an empty HOME, which ended SIGNOFF OPEN with drv_cold_bound as its
 only open item. The project's own rows on the bias switch and the array header are judged at
 every process corner and every crossing of -40 and 125 C with 1.62 and 1.98 V (20 conditions).

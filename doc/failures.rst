@@ -298,3 +298,8 @@ Each entry is a failure met while the design was built, with its cause and its f
        1056 s. The whole run then took 230 CPU-minutes (65.0 minutes). Not yet under 200:
        four runs at once still slow each other unevenly (rw at ff took 394 s in one run and
        666 s in the next, standby at tt 1054 s and 693 s).
+       On another machine the same decks, changed only by moving the bypass option into one
+       include, took 119 CPU-minutes (32.7 minutes) with every figure as before: there the rw
+       deck at tt took 193 s alone for the same 10,369 iterations that took 302 s on the
+       earlier machine. The run is under 200 CPU-minutes on that machine and can be expected to
+       miss it on the earlier one; the programs are not yet shorter than above.

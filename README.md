@@ -31,7 +31,7 @@ timing and standby sequence are described in [the datasheet](doc/datasheet.rst).
 
 ## Results
 
-Every row below comes from the `.ci/run` of commit 681d6ff in a clean clone, with `../shared`
+Every row below comes from the `.ci/run` of commit 5302578 in a clean clone, with `../shared`
 beside it and an empty HOME: `signoff run signoff/hayret.toml` ended SIGNOFF OPEN, with every
 row met except drv_cold_bound, which is pending (below), and `signoff run signoff/array.toml`
 ended SIGNOFF PASS. A row's limit is the specification's where the specification sets it, and
@@ -145,36 +145,42 @@ SIGNOFF PASS is signed off.
 
 ## CPU time
 
-The `.ci/run` of commit 681d6ff took 65.0 minutes on 8 cores under time(1), with 226.4 minutes
-of user and 3.6 minutes of system time, 230 CPU-minutes in all. That is still over the 200
-CPU-minutes within which the run would land on a machine with two cores. The run of commit
+The `.ci/run` of commit 5302578 took 32.7 minutes on 8 cores under time(1), with 115.6 minutes
+of user and 3.8 minutes of system time, 119 CPU-minutes in all, under the 200 within which the
+run would land on a machine with two cores. Every figure of both configurations came out as in
+the run of 681d6ff, which took 65.0 minutes and 230 CPU-minutes on the machine of the earlier
+runs. The decks and settings are those of 681d6ff but for one include (5302578), so the drop
+is the machine's: on this one the rw deck at tt took 193 s alone, with the same 10,369 Newton
+iterations that took 302 s alone on the earlier one, and four identical rw runs at once took
+214 to 219 s each. On a machine as slow as the earlier one the run can be expected to take
+about 230 CPU-minutes again: the margin is the machine's, not the benches' (`doc/failures.rst`). The run of
 58319bc took 70.9 minutes and 253 CPU-minutes, that of 55bbf91 57.1 minutes and 308, and that
-of 68db930, before the tile was redrawn, about 165.
+of 68db930, before the tile was redrawn, about 165, all on the earlier machine.
 
-Most of the time is the whole-circuit runs, which run about twice as long on the redrawn
-array as on the earlier one (`doc/failures.rst`). Since 55bbf91 the standby and startup
-programs are shorter, the logic benches bypass idle devices and step at most 2 ns (4 ns in
-startup), the array header bench sets its step by its local error in place of a fixed 50 ps,
-and CI runs at most four runs at once, because six at once made some runs spend 2.4 times as
-long factoring as the others. Four at once still slow each other, unevenly: the same rw deck
-at ff took 394 s in the run of 58319bc and 666 s in that of 681d6ff, and standby at tt 1054 s
-and 693 s. The whole-circuit runs took 180 minutes by the sum of their wall times in the run
-of 681d6ff, 188 in that of 58319bc and 241 in that of 55bbf91.
+Most of the time is the whole-circuit runs: 96 minutes by the sum of their wall times in the
+run of 5302578, against 180 in that of 681d6ff. Since 55bbf91 the standby and startup programs
+are shorter, the logic benches bypass idle devices and step at most 2 ns (4 ns in startup),
+the array header bench sets its step by its local error in place of a fixed 50 ps, and CI runs
+at most four runs at once. In the rw deck at tt, run alone with ngspice's counters, device
+evaluation is 52% of the analysis time (9.1 ms an iteration) and factoring the matrix of 22,694
+equations 36% (6.4 ms), over 2,301 time points at 4.5 Newton iterations each. A relative
+tolerance of 2e-3 in place of 1e-3 took 8,696 iterations and 174 s against 193 s, too little
+to give up accuracy for, and was not taken.
 
-| bench | runs | wall time of one run, four at once, in the run of 681d6ff |
+| bench | runs | wall time of one run, four at once, in the run of 5302578 |
 |---|---|---|
-| standby | 5 corners | 11.2 to 15.4 min |
-| startup | 5 corners | 8.7 to 14.8 min |
-| rw | 5 corners | 5.6 to 11.1 min |
-| power | 2 (27 and 125 C) | 7.3 and 6.3 min |
-| energy | 1 | 7.8 min |
-| array_header | 5 corners x 4 crossings | 5 to 8 s (52 to 55 s at the earlier 50 ps step) |
-| drv | 3 corners x 2 mismatch samples | about 85 s (timed in the run of 55bbf91) |
-| drv_cold_model | 4 corners x 2 mismatch samples | 51 to 59 s |
-| drv_cold | 2 mismatch samples | 56 and 79 s |
-| snm | 900 runs of the three SNM rows | 0.55 CPU-s each (90 runs timed apart), about 8 CPU-minutes in all |
+| standby | 5 corners | 6.7 to 8.8 min |
+| startup | 5 corners | 5.5 to 7.9 min |
+| rw | 5 corners | 3.6 to 4.4 min |
+| power | 2 (27 and 125 C) | 3.0 and 2.8 min |
+| energy | 1 | 3.3 min |
+| array_header | 5 corners x 4 crossings | 2 to 4 s |
+| drv | 3 corners x 2 mismatch samples | 25 to 28 s |
+| drv_cold_model | 4 corners x 2 mismatch samples | 14 to 16 s |
+| drv_cold | 2 mismatch samples | 20 and 30 s |
+| snm | 900 runs of the three SNM rows | 376 s by the sum of their wall times |
 | bias_switch | 5 corners x 4 crossings | about 1 s |
-| flow | 1 | 80 s |
+| flow | 1 | 44 s |
 | sequencer | 1 | under 1 s |
-| planted faults (snm, drv, sequencer) | 3 | 462 s in all |
-| array configuration (DRC, LVS, extraction, array_read at 3 corners, fault) | 1 | about 4.3 min |
+| planted faults (snm, drv, sequencer) | 3 | 149 s in all |
+| array configuration (DRC, LVS, extraction, array_read at 3 corners, fault) | 1 | 157 s |
