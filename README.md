@@ -162,7 +162,7 @@ run of 5302578, against 180 in that of 681d6ff. Since 55bbf91 the standby and st
 are shorter, the logic benches bypass idle devices and step at most 2 ns (4 ns in startup),
 the array header bench sets its step by its local error in place of a fixed 50 ps, and CI runs
 at most four runs at once. In the rw deck at tt, run alone with ngspice's counters, device
-evaluation is 52% of the analysis time (9.1 ms an iteration) and factoring the matrix of 22,694
+evaluation is 51% of the analysis time (9.1 ms an iteration) and factoring the matrix of 22,694
 equations 36% (6.4 ms), over 2,301 time points at 4.5 Newton iterations each. A relative
 tolerance of 2e-3 in place of 1e-3 took 8,696 iterations and 174 s against 193 s, too little
 to give up accuracy for, and was not taken.
