@@ -41,7 +41,7 @@ iwrite vdda vss pwl(0 0
 
 .option gmin=1e-15 method=gear
 
-* the step follows the local error at a tenth of the default truncation tolerance, up to
+* the step follows the local error at trtol 0.1, a seventieth of ngspice's default of 7, up to
 * 1 ns, in place of a fixed 50 ps. at ff -40 c 1.98 v the kicks and the vret sink current
 * came within 0.5% of a 25 ps run (50 ps: within 1.5%), in 6 s of cpu against 52 s
 .option trtol=0.1

@@ -292,8 +292,8 @@ Each entry is a failure met while the design was built, with its cause and its f
        took 14.7. The whole run then took
        253 CPU-minutes (70.9 minutes on 8 cores), 188 of them whole-circuit runs by the sum of
        their wall times (241 before), and the array header bench 18 at its fixed 50 ps step.
-       That bench now steps by its local error at a tenth of the default truncation tolerance,
-       up to 1 ns. At ff -40 C 1.98 V its kicks and VRET sink current came within 0.5% of a
+       That bench now steps by its local error at a truncation tolerance (trtol) of 0.1, a
+       seventieth of ngspice's default of 7, up to 1 ns. At ff -40 C 1.98 V its kicks and VRET sink current came within 0.5% of a
        25 ps run, where 50 ps came within 1.5%, and its 20 runs take 114 CPU-seconds against
        1056 s. The whole run then took 230 CPU-minutes (65.0 minutes). Not yet under 200:
        four runs at once still slow each other unevenly (rw at ff took 394 s in one run and
