@@ -239,8 +239,21 @@ Each entry is a failure met while the design was built, with its cause and its f
      - The storage nodes' conductances at -40 C are close to gmin, so Newton's method has no
        usable slope from a cold guess, and a guess taken from the previous bisection step did
        not help.
-     - Not mended. The row drv_cold_bound stays pending, and the model's worst of 256 at -40 C is
-       given where the model applies (drv_cold_worst_of_256).
+     - Mended by the fourth attempt below.
+   * - Transistor DRV at -40 C, fourth attempt: a VDDA ladder of opened cells in one DC sweep at
+       gmin 1e-15 gave a bound at every corner, but at a node tolerance (vntol) of 10 uV one
+       point of each fs sample did not converge from the one before it. Once source stepping
+       had completed it, the ladder sat up to 58 mV from the solution, and 8 of 32 bounds were
+       10 to 30 mV high.
+     - Where gmin starts to pull a high node down, the node's conductance is close to gmin. A
+       cold restart there settles on a point that still carries up to 6e-16 A, and the ladder
+       follows it. The bisection's passing run (305.3 mV, tt sample 2) had source stepping at 3
+       of its 11 steps; the ladder gives 290 mV on the same cells.
+     - Node voltages converge to 100 uV, and a ladder in which any point falls back to gmin or
+       source stepping fails. No point fell back at tt, sf, ss, ff or fs -40 C (two samples
+       each). The bounds are 280 and 290 (tt), 360 and 370 (sf), 310 and 320 (ss), 260 and 270
+       (ff), and 210 and 220 mV (fs), at 51 to 55 CPU-s a sample (``signoff sim``, schematic
+       bitcell). drv_cold_bound runs at every corner and is met.
    * - Standby power was 16.25% of idle at 27 C and 13.99% at 125 C, 95% of it drawn by the
        output isolation's pull-ups.
      - The isolation pull-ups and the periphery header's interlock pull-ups were standard-Vt

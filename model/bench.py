@@ -79,7 +79,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--search", choices=("ramp", "dc", "none"), default="ramp",
                         help="transistor DRV from a VDDA ramp of whole cells, its upper bound from "
-                             "opened cells bisected over VDDA, or none, the model alone (the last two "
+                             "opened cells on a VDDA ladder, or none, the model alone (the last two "
                              "for -40 C)")
     search = parser.parse_args().search
     folder = Path(setting("DIR", str))
@@ -116,7 +116,9 @@ def main():
     else:
         measured, offsets = butterfly.run_butterflies(folder, header, netlist, bitcell, rails, SAMPLE_CELLS)
         print(f"sources: bound_mv from ngspice on {SAMPLE_CELLS} opened bitcells of the netlist, the lowest "
-              f"VDDA seen to hold by bisection at gmin 1e-15, an upper bound of each cell's DRV")
+              f"VDDA at which each holds on a ladder stepped down from VRET in "
+              f"{1e3 * butterfly.LEVEL_STEP:g} mV levels, each level started from the last in one DC "
+              f"sweep at gmin 1e-15, an upper bound of each cell's DRV")
         print(f"bound_mv = {1e3 * np.max(measured):.1f}")
     try:
         modelled, worst = model_figures(model, offsets, spreads, seed, rails, region)

@@ -255,7 +255,7 @@ GMIN_FALLBACK = "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin ste
 @pytest.mark.parametrize("ending", ["Note: Starting true gmin stepping\nNote: True gmin stepping completed\n",
                                     "Warning: True gmin stepping failed\nNote: Source stepping completed\n"])
 def test_a_gmin_stepping_that_a_later_homotopy_completes_passes(ending):
-    ngspice.check_log("bisect_1", GMIN_FALLBACK + ending)
+    ngspice.check_log("ladder", GMIN_FALLBACK + ending)
 
 
 @pytest.mark.parametrize("log", [
@@ -266,7 +266,7 @@ def test_a_gmin_stepping_that_a_later_homotopy_completes_passes(ending):
     "doAnalyses: iteration limit reached\n"])
 def test_an_operating_point_that_no_homotopy_completes_fails(log):
     with pytest.raises(ngspice.SimulationError):
-        ngspice.check_log("bisect_1", log)
+        ngspice.check_log("ladder", log)
 
 
 def test_bench_refuses_a_missing_setting(monkeypatch):
@@ -329,34 +329,165 @@ def test_run_cells_fails_when_the_two_states_draw_different_offsets(monkeypatch)
 
 # cold search
 
-def bisection_check(truth, offsets=None, shift_at=None):
-    """Cells that hold at and above their true DRV, with one set of offsets for every run, or
-    other offsets from step shift_at on."""
-    truth = np.asarray(truth)
-    offsets = np.arange(truth.size * 6, dtype=float) if offsets is None else offsets
-
-    def check(supplies, step):
-        read = offsets + (1.0 if shift_at is not None and step >= shift_at else 0.0)
-        return np.asarray(supplies) >= truth, read
-    return check
-
-
-def test_bisection_bound_lies_just_above_each_cell_in_either_order():
-    for truth in ([0.12, 0.31], [0.31, 0.12]):
-        bound, _ = butterfly.bisect(bisection_check(truth), 0.6, 2)
-        assert np.all(bound >= truth)
-        assert np.all(bound - truth <= 0.6 / 2 ** butterfly.STEPS)
-        assert bound[np.argmax(truth)] == bound.max()
+def ladder_columns(levels, collapses, points=butterfly.SWEEP_POINTS):
+    """What ngspice writes for a ladder of opened cells that invert with gain down to each
+    collapse and read in gmin's regime below it, the odd levels swept down: the path, and
+    VDDA, the input and each cell's two outputs."""
+    tables = []
+    for index, level in enumerate(levels):
+        vin = np.linspace(0, level, points + 1)
+        holding = inverter(vin, level, 0.5 * level, 12)
+        columns = [np.full_like(vin, level), vin]
+        for collapse in collapses:
+            columns += [holding, holding] if level > collapse - 1e-9 else [-0.1 + 0.2 * vin, holding]
+        table = np.column_stack(columns)
+        tables.append(table if index % 2 == 0 else table[::-1])
+    values = np.vstack(tables)
+    return np.arange(len(values), dtype=float), values
 
 
-def test_bisection_fails_a_cell_that_cannot_hold_at_vret():
-    with pytest.raises(ngspice.SimulationError, match="hold no state"):
-        butterfly.bisect(bisection_check([0.12, 0.7]), 0.6, 2)
+def ladder_bound(collapses, vret=VRET):
+    levels = butterfly.ladder_levels(vret)
+    tables = butterfly.level_tables(*ladder_columns(levels, collapses), levels)
+    return butterfly.ladder_bounds(levels, butterfly.first_failures(tables))
 
 
-def test_bisection_fails_when_a_step_draws_other_offsets():
-    with pytest.raises(ngspice.SimulationError, match="other threshold offsets"):
-        butterfly.bisect(bisection_check([0.12, 0.31], shift_at=3), 0.6, 2)
+def test_ladder_steps_down_from_vret_to_the_bottom():
+    levels = butterfly.ladder_levels(VRET)
+    assert len(levels) == 51
+    assert levels[:2] == pytest.approx([0.60, 0.59])
+    assert levels[-1] == pytest.approx(0.10)
+    assert np.diff(levels) == pytest.approx(np.full(50, -0.01))
+    assert butterfly.ladder_levels(0.605)[-1] == pytest.approx(0.105)
+
+
+def test_ladder_path_moves_by_one_point_and_sweeps_each_level_from_0_to_its_vdda():
+    levels = butterfly.ladder_levels(VRET)
+    supply, share = butterfly.ladder_path(levels)
+    scale = np.arange(len(levels) * (butterfly.SWEEP_POINTS + 1), dtype=float)
+    vdda = np.interp(scale, *zip(*supply))
+    vin = vdda * np.interp(scale, *zip(*share))
+    assert np.abs(np.diff(vdda)).max() == pytest.approx(0.01)
+    assert np.abs(np.diff(vin)).max() <= VRET / butterfly.SWEEP_POINTS + 1e-9
+    tables = butterfly.level_tables(scale, np.column_stack([vdda, vin, np.zeros((len(scale), 2))]), levels)
+    assert tables[:, 0, 1] == pytest.approx(np.zeros(len(levels)))
+    assert tables[:, -1, 1] == pytest.approx(levels)
+
+
+@pytest.mark.parametrize("collapses", [[0.25, 0.36], [0.36, 0.25]])
+def test_ladder_bound_is_the_level_above_the_first_failing_one_in_either_order(collapses):
+    assert ladder_bound(collapses) == pytest.approx(collapses, abs=1e-9)
+
+
+@pytest.mark.parametrize("cell", [0, 1])
+def test_ladder_stops_each_cell_at_its_first_failing_level(cell):
+    levels = butterfly.ladder_levels(VRET)
+    tables = butterfly.level_tables(*ladder_columns(levels, [0.25, 0.25]), levels)
+    # a cell that fails at 0.45 V and holds again below it
+    dip = int(np.argmin(np.abs(levels - 0.45)))
+    tables[dip, :, 2 + 2 * cell] = -0.1 + 0.2 * tables[dip, :, 1]
+    bound = butterfly.ladder_bounds(levels, butterfly.first_failures(tables))
+    assert bound[cell] == pytest.approx(0.46)
+    assert bound[1 - cell] == pytest.approx(0.25)
+
+
+@pytest.mark.parametrize("collapses, says", [([0.25, 0.7], "hold no state at VRET"),
+                                             ([0.6, 0.25], "no level below it"),
+                                             ([0.25, 0.05], "every level down to 0.1 V")])
+def test_ladder_reports_a_cell_without_a_bound(collapses, says):
+    with pytest.raises(ngspice.SimulationError, match=says):
+        ladder_bound(collapses)
+
+
+def cut_short(scale, values):
+    return scale[:-10], values[:-10]
+
+
+def level_missing(scale, values):
+    size = butterfly.SWEEP_POINTS + 1
+    values = np.delete(values, slice(3 * size, 4 * size), axis=0)
+    return scale[:len(values)], values
+
+
+def swept_the_wrong_way(scale, values):
+    size = butterfly.SWEEP_POINTS + 1
+    values = values.copy()
+    values[size:2 * size] = values[size:2 * size][::-1]
+    return scale, values
+
+
+def half_the_input(scale, values):
+    values = values.copy()
+    values[:, 1] *= 0.5
+    return scale, values
+
+
+def vdda_off_a_level(scale, values):
+    values = values.copy()
+    values[5 * (butterfly.SWEEP_POINTS + 1), 0] -= 0.01
+    return scale, values
+
+
+def path_skips_a_point(scale, values):
+    scale = scale.copy()
+    scale[5:] += 1
+    return scale, values
+
+
+@pytest.mark.parametrize("garble", [cut_short, level_missing, swept_the_wrong_way, half_the_input,
+                                    vdda_off_a_level, path_skips_a_point])
+def test_ladder_refuses_a_garbled_table(garble):
+    levels = butterfly.ladder_levels(VRET)
+    with pytest.raises(ngspice.SimulationError):
+        butterfly.level_tables(*garble(*ladder_columns(levels, [0.25, 0.36])), levels)
+
+
+def fake_ladder(monkeypatch, collapses, shift=0.0, swept=True, cut=False, notes=""):
+    """ngspice's run of a ladder deck: the table it writes, and a log with notes and each offset
+    printed before the sweep and, moved by shift, after it."""
+    def run(folder, name, deck):
+        levels = butterfly.ladder_levels(VRET)
+        scale, values = ladder_columns(levels, collapses)
+        written = np.column_stack([column for value in values.T for column in (scale, value)])
+        np.savetxt(folder / butterfly.LADDER, written)
+        if cut:
+            text = (folder / butterfly.LADDER).read_text()
+            (folder / butterfly.LADDER).write_text(text[:-40])
+        names = [line.split()[1] for line in deck.splitlines() if line.startswith("print ")]
+        names = names[:len(names) // 2]
+        before = [f"{vector} = {1e-3 * index:.6e}" for index, vector in enumerate(names)]
+        after = [f"{vector} = {1e-3 * index + shift:.6e}" for index, vector in enumerate(names)]
+        return notes + "\n".join(before + ([butterfly.SWEPT] if swept else []) + after) + "\n"
+    monkeypatch.setattr(ngspice, "run", run)
+
+
+def run_fake_ladder(tmp_path):
+    bitcell = read_bitcell(ROOT / "cells" / "bitcell.spice")
+    rails = transistors.Rails(vret=VRET, vnb=-0.4)
+    return butterfly.run_butterflies(tmp_path, "h.spice", "n.spice", bitcell, rails, 2)
+
+
+def test_ladder_run_gives_each_bound_and_the_offsets_read(tmp_path, monkeypatch):
+    fake_ladder(monkeypatch, [0.36, 0.25])
+    bound, offsets = run_fake_ladder(tmp_path)
+    assert bound == pytest.approx([0.36, 0.25], abs=1e-9)
+    # cell 1's pull-down in the comp half, the 11th offset printed; pfets' offsets change sign
+    assert offsets["comp"]["pull_down"][1] == pytest.approx(10e-3)
+    assert offsets["true"]["pull_up"][0] == pytest.approx(0.0)
+    assert offsets["comp"]["pull_up"][0] == pytest.approx(-3e-3)
+
+
+@pytest.mark.parametrize("fault, says", [
+    ({"shift": 1e-3}, "other threshold offsets"),
+    ({"swept": False}, "did not end"),
+    ({"cut": True}, "ladder.txt"),
+    ({"notes": GMIN_FALLBACK + "Note: Starting true gmin stepping\nNote: True gmin stepping completed\n"}, "fell back"),
+    ({"notes": "Note: Starting source stepping\nNote: Source stepping completed\n"}, "fell back")])
+def test_ladder_run_refuses_moved_offsets_an_unfinished_sweep_a_cut_table_and_a_cold_restart(
+        tmp_path, monkeypatch, fault, says):
+    fake_ladder(monkeypatch, [0.36, 0.25], **fault)
+    with pytest.raises(ngspice.SimulationError, match=says):
+        run_fake_ladder(tmp_path)
 
 
 def inverter(vin, supply, trip, gain):
@@ -394,12 +525,16 @@ def test_bound_figures_show_a_model_above_the_bound():
         bench.bound_figures([0.2, 0.3], [0.2])
 
 
-def test_opened_cell_deck_drives_both_halves_from_one_input():
+def test_opened_cell_deck_drives_both_halves_from_one_input_on_one_path():
     bitcell = read_bitcell(ROOT / "cells" / "bitcell.spice")
-    deck, offsets = butterfly.butterfly_deck("h.spice", "n.spice", bitcell,
-                                             transistors.Rails(vret=0.6, vnb=-0.4), [0.3, 0.2])
+    deck, offsets = butterfly.ladder_deck("h.spice", "n.spice", bitcell, transistors.Rails(vret=0.6, vnb=-0.4),
+                                          [0.6, 0.59, 0.58], 2)
     assert "xtrue in out_true vss vss vdda vss pwa bitcell_half" in deck
     assert "xcomp in out_comp vss vss vdda vss pwa bitcell_half" in deck
-    assert "bin1 in1 vss v=0.2*v(sweep)" in deck
+    assert "xcell1 in true1 comp1 vdda vss pwa open_cell" in deck
+    assert "bvdda vdda vss v=pwl(v(path), 0, 0.6, 50, 0.6, 51, 0.59, 101, 0.59, 102, 0.58, 152, 0.58)" in deck
+    assert "bin in vss v=v(vdda)*pwl(v(path), 0, 0, 50, 1, 51, 1, 101, 0, 102, 0, 152, 1)" in deck
+    assert "dc vpath 0 152 1" in deck
     assert "vpwa pwa vss -0.4" in deck
+    assert ".option gmin=1e-15" in deck
     assert len(offsets) == 2 * 2 * 3
