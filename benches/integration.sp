@@ -3,8 +3,9 @@
 * far larger than the leakage that the power deck measures
 .option method=gear
 
-* klu factors the matrix about three times faster than the default solver; its pivot threshold
-* is raised because at the default 1e-3 it failed the first time point of the rw deck, and at
-* 0.1 the power deck with the redrawn array took 1325 newton iterations for its first 20 ns at
-* 125 c, against 482 at 0.5 and with the default solver
-.option klu pivrel=0.5
+* klu factors the matrix about three times faster than the default solver. vss is node 0, not a
+* node behind a 0 v source, whose row and column held an entry for every device and capacitor
+* of the macro: at tt the rw deck factored for 105 s with it and 59 s without. klu's pivot
+* threshold was 0.5 while that row was there; without it the default threshold gives the same
+* newton iterations in rw at tt and in power at tt 125 c, and 37 s of factoring
+.option klu
