@@ -194,11 +194,14 @@ ENTRY_RISES = 8
 HOLD_CYCLES = 10
 JUDGED_HOLD_CYCLES = 5
 
+# words that pass through the write port before entry, besides the last one, written in the
+# cycle that samples sleep; the others are preloaded
+WRITTEN_BEFORE_ENTRY = (0, 5, 10)
 
-def standby_program(hold_cycles=HOLD_CYCLES):
+
+def standby_program(hold_cycles=HOLD_CYCLES, written=WRITTEN_BEFORE_ENTRY):
     """Entry with an access in the cycle that samples sleep, a hold with clk stopped, wake, reads."""
     program = Program()
-    written = [0]
     last = 15
     first_after_wake = 3
     for word in range(WORDS):

@@ -40,6 +40,26 @@ def synthetic(pwa_kick=0.03, retained=True):
     return time, [pwa, vdda, clock] + list(bits)
 
 
+def port_writes(program, cycles):
+    """Words that the write port takes in the given cycles, decoded from the pin levels."""
+    return [sum(program.cycles[cycle][f"wa{bit}"] << bit for bit in range(4))
+            for cycle in cycles if program.cycles[cycle]["we"]]
+
+
+def test_program_writes_three_words_before_entry_and_one_as_it_samples_sleep():
+    program = stimulus.standby_program()
+    sleep = program.marks["sleep"]
+    assert port_writes(program, range(sleep)) == [0, 5, 10]
+    assert port_writes(program, [sleep + 1]) == [15]
+    for word in (0, 5, 10, 15):
+        assert word not in program.preload
+
+
+def test_program_with_one_word_before_entry_is_seen_as_such():
+    program = stimulus.standby_program(written=(0,))
+    assert port_writes(program, range(program.marks["sleep"])) == [0]
+
+
 def test_retained_run_passes_with_the_kick_it_holds(run, capsys):
     write(run / "standby.txt", *synthetic(pwa_kick=0.03))
     post.standby()
