@@ -19,8 +19,6 @@ xdut clk we wa0 wa1 wa2 wa3 re ra0 ra1 ra2 ra3
 
 .include $ROOT/benches/bypass.sp
 
-.include $ROOT/benches/truncation.sp
-
 * the step is bounded at 2 ns, which only the flat stretches between edges reach; edges are
 * resolved by the local error control
 * uic skips the operating point, which at ff fell into gmin stepping for over half an hour;

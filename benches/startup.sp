@@ -20,8 +20,6 @@ xdut clk we wa0 wa1 wa2 wa3 re ra0 ra1 ra2 ra3
 
 .include $ROOT/benches/bypass.sp
 
-.include $ROOT/benches/truncation.sp
-
 * the step is bounded at 4 ns, which the 1 us supply ramp reaches; edges are resolved by the
 * local error control
 .tran 20p {tstop} 0 4n
