@@ -12,6 +12,9 @@ HALVES = ("true", "comp")
 OUTPUT_ITERATIONS = 40
 SUPPLY_ITERATIONS = 14
 GRID = 601
+# halvings of comp(q) at every grid point before the points left open are finished alone; at 6
+# about one point in twenty is left
+BRACKET_ITERATIONS = 6
 
 
 class ModelError(ValueError):
@@ -55,17 +58,29 @@ class Cell:
                     + self.junctions["access"].current(out - self.vnb, vt))
         return up, down
 
+    def charges(self, vin, out, vdda, offsets):
+        """Whether the node's current balance at out still charges it."""
+        up, down = self.node_currents(vin, out, vdda, offsets)
+        return up > down
+
+    def output_bracket(self, vin, vdda, offsets, low, high, iterations):
+        """One half's output for its input, bracketed by bisection: the node's current balance
+        falls monotonically with the output, so its root stays between low and high."""
+        for _ in range(iterations):
+            middle = 0.5 * (low + high)
+            rising = self.charges(vin, middle, vdda, offsets)
+            low = np.where(rising, middle, low)
+            high = np.where(rising, high, middle)
+        return low, high
+
+    def full_bracket(self, vin, vdda):
+        low = np.full(np.broadcast(vin, vdda).shape, self.vnb)
+        return low, np.zeros_like(low) + vdda + 0.1
+
     def half_output(self, vin, vdda, offsets):
         """Output of one half for its input: the root of the node's current balance, which
         falls monotonically with the output, found by bisection."""
-        low = np.full(np.broadcast(vin, vdda).shape, self.vnb)
-        high = np.zeros_like(low) + vdda + 0.1
-        for _ in range(OUTPUT_ITERATIONS):
-            middle = 0.5 * (low + high)
-            up, down = self.node_currents(vin, middle, vdda, offsets)
-            rising = up > down
-            low = np.where(rising, middle, low)
-            high = np.where(rising, high, middle)
+        low, high = self.output_bracket(vin, vdda, offsets, *self.full_bracket(vin, vdda), OUTPUT_ITERATIONS)
         return 0.5 * (low + high)
 
     def states(self, vdda, offsets):
@@ -77,14 +92,42 @@ class Cell:
         The equilibria are the fixed points of q -> true(comp(q)). A stable one is a downward
         crossing of true(comp(q)) - q. Eq. 2 holds where the transfer curves touch, which is
         where the two outer crossings merge and one state is lost.
+
+        true(comp(q)) lies above q exactly where the true node's balance at q, with comp(q) at
+        its input, still charges it, because that balance falls with the output. The input
+        enters each of the node's two currents through one exponential, so over a bracket of
+        comp(q) each current is least and most at the bracket's ends. The sign of
+        true(comp(q)) - q is settled where the least current into the node exceeds the most
+        out of it, or the most into it does not exceed the least out of it, and the side of q
+        where q lies outside the bracket. Only the points left open are bisected to the end, so
+        each state comes out as with both halves solved at every point.
         """
         vdda = np.asarray(vdda, dtype=float).reshape(-1, 1)
         span = np.linspace(0.0, 1.0, GRID)
         q = self.vnb + (vdda + 0.05 - self.vnb) * span
-        qb = self.half_output(q, vdda, half_offsets(offsets, "comp"))
-        step = self.half_output(qb, vdda, half_offsets(offsets, "true")) - q
+        comp, true = half_offsets(offsets, "comp"), half_offsets(offsets, "true")
 
-        stable = (step[:, :-1] > 0) & (step[:, 1:] <= 0)
+        # comp(q) bracketed at every point
+        lower, upper = self.output_bracket(q, vdda, comp, *self.full_bracket(q, vdda), BRACKET_ITERATIONS)
+        up_lower, down_lower = self.node_currents(lower, q, vdda, true)
+        up_upper, down_upper = self.node_currents(upper, q, vdda, true)
+        rising = np.minimum(up_lower, up_upper) > np.maximum(down_lower, down_upper)
+        falling = np.maximum(up_lower, up_upper) <= np.minimum(down_lower, down_upper)
+        unsettled = ~(rising | falling) | ((lower < q) & (q < upper))
+
+        # bisection finished where unsettled
+        def points(values):
+            return np.broadcast_to(values, unsettled.shape)[unsettled]
+
+        comp_points = {kind: points(value) for kind, value in comp.items()}
+        lower[unsettled], upper[unsettled] = self.output_bracket(
+            points(q), points(vdda), comp_points, lower[unsettled], upper[unsettled],
+            OUTPUT_ITERATIONS - BRACKET_ITERATIONS)
+        qb = 0.5 * (lower + upper)
+        true_points = {kind: points(value) for kind, value in true.items()}
+        rising[unsettled] = self.charges(qb[unsettled], points(q), points(vdda), true_points)
+
+        stable = rising[:, :-1] & ~rising[:, 1:]
         high = np.any(stable & (q[:, :-1] > qb[:, :-1]), axis=1)
         low = np.any(stable & (q[:, :-1] < qb[:, :-1]), axis=1)
         return high, low

@@ -6,7 +6,7 @@ import pytest
 
 from hayret.measure import MeasureError
 from model import bench, butterfly, ngspice, transistors
-from model.cell import HALVES, KINDS, Cell, ModelError, matched
+from model.cell import GRID, HALVES, KINDS, SUPPLY_ITERATIONS, Cell, ModelError, matched
 from model.equations import Device, Junction, drv_limit, thermal_voltage
 from model.fit import I0, FitError, Sweep, fit_device, fit_junction
 from model.netlist import NetlistError, read_bitcell
@@ -99,6 +99,52 @@ def test_model_drv_of_several_cells_keeps_each_its_own():
     alone = [cell.drv(matched(), VRET)[0], cell.drv(skewed(), VRET)[0]]
     assert both == pytest.approx(alone, abs=0.3e-3)
     assert both[1] - both[0] > 0.03
+
+
+def skewed_the_other_way():
+    """A weak pull-up on the comp half and a weak pull-down on the true one, so q low is lost
+    first, and at a higher VDDA than in skewed()."""
+    offsets = matched()
+    offsets["comp"]["pull_up"][:] = 0.06
+    offsets["true"]["pull_down"][:] = 0.03
+    return offsets
+
+
+def states_with_both_halves_solved(cell, vdda, offsets):
+    """One cell's states with comp(q) and true(comp(q)) bisected to the end at every point."""
+    q = cell.vnb + (vdda + 0.05 - cell.vnb) * np.linspace(0.0, 1.0, GRID)
+    qb = cell.half_output(q, vdda, {kind: offsets["comp"][kind][0] for kind in KINDS})
+    step = cell.half_output(qb, vdda, {kind: offsets["true"][kind][0] for kind in KINDS}) - q
+    stable = (step[:-1] > 0) & (step[1:] <= 0)
+    return bool(np.any(stable & (q[:-1] > qb[:-1]))), bool(np.any(stable & (q[:-1] < qb[:-1])))
+
+
+def drv_with_both_halves_solved(cell, offsets):
+    low, high = 0.0, VRET
+    for _ in range(SUPPLY_ITERATIONS):
+        middle = 0.5 * (low + high)
+        if all(states_with_both_halves_solved(cell, middle, offsets)):
+            high = middle
+        else:
+            low = middle
+    return high
+
+
+@pytest.mark.parametrize("with_junctions", [True, False])
+def test_model_states_match_each_cell_with_both_halves_solved(with_junctions):
+    cell = tt_125c(with_junctions)
+    cells = [skewed(), skewed_the_other_way()]
+    alone = [drv_with_both_halves_solved(cell, offsets) for offsets in cells]
+    assert alone[1] - alone[0] > 0.015
+
+    for order in ([0, 1], [1, 0]):
+        offsets = {half: {kind: np.concatenate([cells[index][half][kind] for index in order]) for kind in KINDS}
+                   for half in HALVES}
+        assert cell.drv(offsets, VRET).tolist() == [alone[index] for index in order]
+        for vdda in (alone[0] - 1e-3, alone[0] + 1e-3, alone[1] - 1e-3, alone[1] + 1e-3):
+            high, low = cell.states(np.full(2, vdda), offsets)
+            assert list(zip(high, low)) == [states_with_both_halves_solved(cell, vdda, cells[index])
+                                            for index in order]
 
 
 @pytest.mark.parametrize("measured, modelled", [([0.10, 0.05], [0.04, 0.12]), ([0.05, 0.10], [0.12, 0.04])])
