@@ -474,15 +474,15 @@ cells at sf was 264.2 mV. With the access devices' offsets set to the tt mean, t
 DRV when cold
 ~~~~~~~~~~~~~
 
-At -40 C the transistors' DRV cannot be found. Near DRV the cell's currents are about
-1e-18 A, and the VDDA ramp that works at 125 C does not settle. A DC search of the cell opened
-at its gates reads ngspice's gmin (1e-15 S to each device's body) rather than the cell, and at
-a gmin low enough to read the cell the search does not converge in useful time. The three
-attempts are in the design failures. What remains is an upper bound: gmin only pulls the high
-node down, so the lowest VDDA at which an opened cell holds at gmin 1e-15 lies above its DRV.
-For the 32 cells of the second tt sample that bound is 305.3 mV, and the model gives 182.9 mV
-for the same cells. The bound's search lost its operating point in the other runs, so the row
-drv_cold_bound stays pending.
+At -40 C the transistors' DRV is bounded from above. Near DRV the cell's currents are about
+1e-18 A, and the VDDA ramp that works at 125 C does not settle. The cell is opened at its
+gates instead, with both halves driven from one input, and VDDA is stepped down from VRET in
+10 mV levels, the input swept from 0 to VDDA at each level, all in one DC sweep so that every
+point starts from the one before it. A cell's bound is the lowest level at which both curves
+invert with a positive hold SNM. ngspice's gmin (1e-15 S to each device's body) only pulls the
+high node down, so the bound lies above the cell's DRV. Over two samples of 32 cells the worst
+bound is 370.0 mV at sf and 290.0 mV at tt, where the model gives 182.9 mV for the same cells
+(drv_cold_bound). The four attempts that led to this search are in the design failures.
 
 The model applies where its DRVs lie inside the region its devices were fitted over, VRET / 2.
 At -40 C it balances channel currents alone, because the PDK's junction current there is some
@@ -632,10 +632,10 @@ Results
 Every row is listed with its worst figure, the corner where it occurs, what was simulated and
 the bench. The whole-circuit benches simulate the extracted array with every other block as a
 transistor schematic. Every figure comes from the whole ``signoff run`` of
-``signoff/hayret.toml`` made by ``.ci/run`` in a clean clone of commit 5302578, with
-``../shared`` beside it and an empty HOME, which ended SIGNOFF OPEN with drv_cold_bound as its
-only open item. The project's own rows on the bias switch and the array header are judged at
-every process corner and every crossing of -40 and 125 C with 1.62 and 1.98 V (20 conditions).
+``signoff/hayret.toml`` made by ``.ci/run`` in a clean clone of commit c6a2214, with
+``../shared`` beside it and an empty HOME, which ended SIGNOFF PASS. The project's own rows on
+the bias switch and the array header are judged at every process corner and every crossing of
+-40 and 125 C with 1.62 and 1.98 V (20 conditions).
 
 .. list-table::
    :header-rows: 1
@@ -748,8 +748,8 @@ every process corner and every crossing of -40 and 125 C with 1.62 and 1.98 V (2
    * - drv_cold_bound
      - upper bound of the transistors' DRV, -40 C
      - 540 mV
-     - pending: 305.3 mV in one run, the other lost its operating point
-     - tt
+     - 370.0 mV (tt 290.0, ss 320.0, ff 270.0, fs 220.0)
+     - sf
      - schematic bitcell
      - drv_cold
    * - sequencer_bench

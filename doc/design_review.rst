@@ -273,3 +273,27 @@ R29 and R36. Its reviewers ran block decks and the array's own configuration.
      - The snm bench sets gmin to 1e-15, with a recorded run at 1e-16. The cell keeps its sizes.
      - rows retention_snm_temperature and retention_snm_tolerance; the 1e-16 record
        (``make records``)
+   * - R37
+     - The standby program wrote only word 0 before entry and word 15 in the cycle that samples
+       sleep, with the other fourteen words as initial conditions, so at every corner most of
+       the held pattern never passed through the write port and its drivers.
+     - weakness
+     - Words 0, 5 and 10 are written through the port before entry, besides word 15 in the
+       cycle that samples sleep.
+     - standby at every corner; a test of the program that decodes the write cycles from its
+       pin levels and fails a program that writes fewer words
+   * - R38
+     - The array header bench said that its truncation tolerance of 0.1 was a tenth of ngspice's
+       default, which is 7, so a later change could have "restored" it to 0.7.
+     - minor
+     - The bench's comment and the failure note give trtol 0.1 against the default of 7.
+     - array_header bench (comment only)
+   * - R39
+     - drv_cold_bound was pending as out of reach, although opened halves of the cell converge
+       at -40 C at gmin 1e-15 when each VDDA level starts from the last. The third attempt had
+       failed in the operating point of a bisection that started each level from a cold guess.
+     - serious (a row left open by its method)
+     - A fourth attempt: one DC sweep down a VDDA ladder from VRET in 10 mV levels, the input
+       swept at each level, refused if any point falls back to gmin or source stepping. Both
+       samples give a bound at every corner, and the row runs at all five.
+     - drv_cold_bound at tt, ss, ff, sf and fs, -40 C, two samples each

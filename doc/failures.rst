@@ -316,3 +316,35 @@ Each entry is a failure met while the design was built, with its cause and its f
        deck at tt took 193 s alone for the same 10,369 iterations that took 302 s on the
        earlier machine. The run is under 200 CPU-minutes on that machine and can be expected to
        miss it on the earlier one; the programs are not yet shorter than above.
+   * - The ``.ci/run`` of 6dbc21d took 144.8 CPU-minutes (41.0 minutes on 8 cores) on a machine
+       where rw at tt alone took 255 s. On two cores of an earlier machine it had not finished
+       after 120 minutes, CI's limit.
+     - The 18 whole-circuit runs took 108.8 of those minutes by the sum of their wall times:
+       standby 42.7 over five corners, startup 33.4, rw 22.0, power 6.8 and energy 3.9. In rw at
+       tt alone the matrix has 22,694 equations. Of 248 s of analysis, device evaluation took
+       116 s and factoring 105 s, over 2,301 time points and 10,369 Newton iterations, 4.5 a
+       point. The 425 rejected points were rejected by the local error, because an iteration
+       limit of 20 or 50 in place of 10 left every count as it was. A clocked cycle takes about
+       60 points idle, 100 with a write and 115 to 120 with a read, and a stopped-clock cycle
+       10 to 12 (5 in startup's supply ramp). Most of them follow the corners of the host's
+       sources, after each of which ngspice cuts the step to a tenth and grows it back at most
+       twofold a step. Few cycles are judged by no row: rw's six reset cycles and its 20 ns
+       before the first rise hold 436 of its 1,875 points, and the sixteen reads after wake hold
+       half of standby's. vss was a node behind a 0 V source, so its row and column of the
+       matrix held an entry for every device and for 850 of the array's extracted capacitors.
+     - The whole-circuit benches take node 0 as vss, which at tt cut rw's factoring from 105 to
+       59 s, and KLU takes its default pivot threshold again, set to 0.5 earlier when the
+       default had failed rw's first time point with vss behind its source: 37 s, with the same
+       iterations and figures, and rw's analysis took 173 s against 248 s. Tried and not taken:
+       twice the default truncation tolerance, which made standby and startup 14 and 16% faster
+       but moved rw's read access at fs 125 C 1.62 V from 1.923 to 1.809 ns; a node tolerance
+       of 100 uV (rw 6% and standby 4% faster, standby's p-well kick 61.3 against 64.4 mV);
+       host sources without breakpoints, which halved rw's time points but moved the clock's
+       edges by up to 150 ps and its read access at tt to 0.846 ns; a 2 ns step in the energy
+       deck (12% faster, read energy 2.958 against 2.981 pJ); and bypass off (17% slower). The
+       DRV model settles most points of its state search from a bracket, with the same figures
+       in a seventh of the time. drv_cold_bound now runs at five corners, which adds about 6
+       CPU-minutes. The ``.ci/run`` then took 118.9 CPU-minutes (33.3 minutes on 8 cores) with
+       every row's figure as before, 82% of the run before it on the same machine and short of
+       the two thirds aimed at. Pinned to two cores it took 69.0 minutes and 130.8
+       CPU-minutes.

@@ -31,13 +31,13 @@ timing and standby sequence are described in [the datasheet](doc/datasheet.rst).
 
 ## Results
 
-Every row below comes from the `.ci/run` of commit 5302578 in a clean clone, with `../shared`
-beside it and an empty HOME: `signoff run signoff/hayret.toml` ended SIGNOFF OPEN, with every
-row met except drv_cold_bound, which is pending (below), and `signoff run signoff/array.toml`
-ended SIGNOFF PASS. A row's limit is the specification's where the specification sets it, and
-the project's own otherwise. Whole-circuit rows simulate the extracted array with every other
-block as a transistor schematic. sign-off labels them "met on the schematic", because the
-blocks other than the array have no layout yet.
+Every row below comes from the `.ci/run` of commit c6a2214 in a clean clone, with `../shared`
+beside it and an empty HOME: `signoff run signoff/hayret.toml` and `signoff run
+signoff/array.toml` both ended SIGNOFF PASS, and `signoff/pending` is empty. A row's limit is
+the specification's where the specification sets it, and the project's own otherwise.
+Whole-circuit rows simulate the extracted array with every other block as a transistor
+schematic. sign-off labels them "met on the schematic", because the blocks other than the
+array have no layout yet.
 
 | row | figure at the worst corner | limit | corner | source |
 |---|---|---|---|---|
@@ -58,7 +58,7 @@ blocks other than the array have no layout yet.
 | retention_snm_temperature | 160.8 mV | at least 50 mV | sf -40 C | schematic bitcell |
 | retention_snm_tolerance | 123.0 mV | at least 50 mV | sf -40 C, VRET 0.54 V, VNB -0.36 V | schematic bitcell |
 | drv_cold_worst_of_256 (stretch) | 230.0 mV | 250 mV | ff -40 C | model |
-| drv_cold_bound | pending: 305.3 mV in one of two runs, the other lost its operating point | 540 mV | tt -40 C | schematic bitcell |
+| drv_cold_bound | 370.0 mV (tt 290.0) | 540 mV | sf -40 C | schematic bitcell |
 | bias_entry, bias_wake | 5.206 ns, 4.476 ns | 10 ns | ss 125 C 1.62 V | schematic |
 | bias_overlap, bias_errors | 0, 0 | 0 | 20 conditions | schematic |
 | header_wake, header_entry | 14.411 ns, 80.866 ns | 20 ns, 100 ns | ss -40 C, ss 125 C, 1.62 V | schematic |
@@ -76,10 +76,10 @@ of the cell (LVS), a pull-up gate tied to its own output (retention_snm, -99.5 m
 bodies of each latch half tied to VSS (drv_model_error, 42.5 mV) and wake releasing the p-well
 bias in the step that raises the array rail (sequencer_bench).
 
-The transistors' DRV at -40 C is out of reach. Near DRV the cell's currents are about 1e-18 A,
-below what ngspice's gmin passes, and three attempts (`doc/failures.rst`, `doc/records/`)
-gave only an upper bound, in one run of two. The row stays in `signoff/pending`, and the
-model's worst of 256 at -40 C stands beside it where the model applies.
+At -40 C the transistors' DRV is bounded from above: each opened cell of two samples of 32 is
+held on a VDDA ladder stepped down from VRET in 10 mV levels in one DC sweep at gmin 1e-15,
+which only pulls the high node down, so the lowest level that holds lies above the cell's DRV.
+Three earlier searches found no figure for every sample (`doc/failures.rst`, `doc/records/`).
 
 ### Crossings
 
@@ -100,8 +100,10 @@ last column says. The bias switch and array header figures are from the `.ci/run
 | whole circuit | standby, errors / wake to read ns | 0 / 112.38 | not run | not run | not run | `signoff sim`, extracted array |
 | whole circuit | startup, errors | not run | not run | not run | 0 | `signoff sim`, extracted array |
 
-The snm bench has no VDD, so its crossing columns are its temperature ends. The standby and
-startup benches take 8 to 23 CPU-minutes a run, so each ran at one crossing, the one where it
+The snm bench has no VDD, so its crossing columns are its temperature ends. The rw figures
+come from `signoff sim` on the tree of this release, and are those of the tree before it. The
+standby and startup benches take 5 to 8 CPU-minutes a
+run, so each ran at one crossing, the one where it
 had failed before (`doc/failures.rst`): standby at ss -40 C 1.62 V, where its hold check had
 failed, and startup at sf -40 C 1.62 V, where the first read after reset had once returned
 0x0000. In that standby run the array rail was 0.2 mV from VRET in the judged hold.
@@ -141,46 +143,44 @@ SIGNOFF PASS is signed off.
 | `hayret/` | host programs and the measurement code that turns waveforms into figures |
 | `signoff/` | the sign-off configurations of the whole circuit and of the drawn array, the locked limits and the pending list |
 | `tests/` | tests of the measurement code, the DRV model and the logic benches' readers, their inputs (`tests/cases/`) and the planted faults |
-| `doc/` | datasheet, design review, design failures, and the records of the attempts behind a row that is out of reach (`doc/records/`) |
+| `doc/` | datasheet, design review, design failures, and the records of the four attempts at the transistor DRV bound at -40 C (`doc/records/`) |
 
 ## CPU time
 
-The `.ci/run` of commit 5302578 took 32.7 minutes on 8 cores under time(1), with 115.6 minutes
-of user and 3.8 minutes of system time, 119 CPU-minutes in all, under the 200 within which the
-run would land on a machine with two cores. Every figure of both configurations came out as in
-the run of 681d6ff, which took 65.0 minutes and 230 CPU-minutes on the machine of the earlier
-runs. The decks and settings are those of 681d6ff but for one include (5302578), so the drop
-is the machine's: on this one the rw deck at tt took 193 s alone, with the same 10,369 Newton
-iterations that took 302 s alone on the earlier one, and four identical rw runs at once took
-214 to 219 s each. On a machine as slow as the earlier one the run can be expected to take
-about 230 CPU-minutes again: the margin is the machine's, not the benches' (`doc/failures.rst`). The run of
-58319bc took 70.9 minutes and 253 CPU-minutes, that of 55bbf91 57.1 minutes and 308, and that
-of 68db930, before the tile was redrawn, about 165, all on the earlier machine.
+Each `.ci/run` below ran in a clean clone with `../shared` beside it and an empty HOME, under
+time(1), on one machine, where one rw run at tt alone took 255 s (landed main, `signoff sim`).
+A bitcell search of one or two ngspice runs ran beside the first 15 minutes of the run before
+the change; nothing else ran beside the others.
 
-Most of the time is the whole-circuit runs: 96 minutes by the sum of their wall times in the
-run of 5302578, against 180 in that of 681d6ff. Since 55bbf91 the standby and startup programs
-are shorter, the logic benches bypass idle devices and step at most 2 ns (4 ns in startup),
-the array header bench sets its step by its local error in place of a fixed 50 ps, and CI runs
-at most four runs at once. In the rw deck at tt, run alone with ngspice's counters, device
-evaluation is 51% of the analysis time (9.1 ms an iteration) and factoring the matrix of 22,694
-equations 36% (6.4 ms), over 2,301 time points at 4.5 Newton iterations each. A relative
-tolerance of 2e-3 in place of 1e-3 took 8,696 iterations and 174 s against 193 s, too little
-to give up accuracy for, and was not taken.
+| run | tree | cores | wall | CPU, user and system |
+|---|---|---|---|---|
+| before the change | 6dbc21d | 8 | 41.0 min | 144.8 min |
+| after the change | c6a2214 | 8 | 33.3 min | 118.9 min |
+| after the change | c6a2214 | 2 (`taskset -c 0,1`) | 69.0 min | 130.8 min |
 
-| bench | runs | wall time of one run, four at once, in the run of 5302578 |
-|---|---|---|
-| standby | 5 corners | 6.7 to 8.8 min |
-| startup | 5 corners | 5.5 to 7.9 min |
-| rw | 5 corners | 3.6 to 4.4 min |
-| power | 2 (27 and 125 C) | 3.0 and 2.8 min |
-| energy | 1 | 3.3 min |
-| array_header | 5 corners x 4 crossings | 2 to 4 s |
-| drv | 3 corners x 2 mismatch samples | 25 to 28 s |
-| drv_cold_model | 4 corners x 2 mismatch samples | 14 to 16 s |
-| drv_cold | 2 mismatch samples | 20 and 30 s |
-| snm | 900 runs of the three SNM rows | 376 s by the sum of their wall times |
-| bias_switch | 5 corners x 4 crossings | about 1 s |
-| flow | 1 | 44 s |
-| sequencer | 1 | under 1 s |
-| planted faults (snm, drv, sequencer) | 3 | 149 s in all |
-| array configuration (DRC, LVS, extraction, array_read at 3 corners, fault) | 1 | 157 s |
+The change cut the CPU time to 82% of what it was, short of the two thirds aimed at, and the
+run fits two cores in 69 minutes. On two cores the same run took 10% more CPU time than on
+eight. The whole-circuit benches take node 0 as vss and KLU's default pivot threshold, which
+cut rw's analysis at tt from 248 to 173 s with the same iterations. Every row's figure came out
+as before, and of the benches' other figures only the last printed digit of a few power and
+energy figures moved. The DRV model takes a seventh of its time with the same figures.
+drv_cold_bound now runs at five corners, which adds about 6 CPU-minutes. Where the time goes,
+and what was tried and not taken, is in `doc/failures.rst`.
+
+| bench | runs | before, min | after, min |
+|---|---|---|---|
+| standby | 5 corners | 42.7 | 31.4 |
+| startup | 5 corners | 33.4 | 28.6 |
+| rw | 5 corners | 22.0 | 15.7 |
+| power | 2 (27 and 125 C) | 6.8 | 4.9 |
+| energy | 1 | 3.9 | 3.3 |
+| snm | 900 | 8.4 | 7.7 |
+| drv | 3 corners x 2 samples | 5.1 | 3.1 |
+| drv_cold_model | 4 corners x 2 samples | 3.3 | 1.7 |
+| drv_cold | 2 samples, then 5 corners x 2 samples | 1.4 | 7.2 |
+| array_header | 5 corners x 4 crossings | 1.4 | 1.3 |
+| flow | 1 | 1.1 | 0.9 |
+| planted faults (snm, drv, sequencer) | 3 | 4.8 | 3.1 |
+
+The bench figures are the sums of each run's wall time, with four runs at once, and the faults
+are the wall time of their check.
