@@ -102,48 +102,12 @@ last column says. The bias switch and array header figures are from the `.ci/run
 
 The snm bench has no VDD, so its crossing columns are its temperature ends. The rw figures
 come from `signoff sim` on the tree of this release, and are those of the tree before it. The
-standby and startup benches take 5 to 8 CPU-minutes a
-run, so each ran at one crossing, the one where it
-had failed before (`doc/failures.rst`): standby at ss -40 C 1.62 V, where its hold check had
-failed, and startup at sf -40 C 1.62 V, where the first read after reset had once returned
-0x0000. In that standby run the array rail was 0.2 mV from VRET in the judged hold.
-
-## Setting up and running
-
-The project needs the SKY130 PDK in `$PDK_ROOT`, ngspice, Yosys (with `read_slang`), Magic,
-Netgen, KLayout, Icarus Verilog, OpenROAD with its flow scripts in `$FLOW_HOME`, Python 3 with
-the packages in `requirements.txt`, and `signoff`, the sign-off
-command that judges every row of the specification. Only a `signoff run` whose last line is
-SIGNOFF PASS is signed off.
-
-| command | what it does |
-|---|---|
-| `make` | types out the netlists and host programs, maps the sequencer and draws the array (`build/gds/array.gds`) |
-| `make rw` | builds everything and runs the whole circuit writing and reading checkerboard words at tt |
-| `make test` | runs the tests of the measurement code, the DRV model and the logic benches' readers |
-| `make blocks` | runs the block testbenches in `benches/blocks/` at tt |
-| `make records` | runs the same-address read, the power bench at gmin 1e-16 at tt, and the snm bench at gmin 1e-16 at sf -40 C |
-| `make plots` | runs the benches behind the datasheet's curves into `build/plots/` and draws them, with the array's layout, into `doc/` |
-| `make signoff` | runs every bench at every corner and judges each row |
-| `signoff run signoff/array.toml` | DRC, LVS and extraction of the drawn array, its read row and its layout fault |
-| `bash .ci/run` | installs what is missing, builds, tests and runs `signoff run` on each configuration |
-
-## Layout of the project
-
-| folder | contents |
-|---|---|
-| `cells/` | one block a file, hand-written SPICE subcircuits; `array.spice` (flat, from `bitcell.spice`) and `hayret.spice` are typed out by `scripts/gen_netlists.py` |
-| `layout/` | one klayout.db script a drawn block; `array.py` draws the bitcell tile and the 16 x 16 array in its pocket |
-| `scripts/` | netlist and host-program generators, the datasheet's plots and the logic benches |
-| `rtl/` | the standby sequencer in SystemVerilog, mapped to the PDK's standard cells by `scripts/synth_sequencer.tcl` and `scripts/netlist_sequencer.py` |
-| `tb/` | the sequencer's self-checking Icarus testbench and its reset test, run on the RTL and the mapped netlist by `scripts/sequencer_bench.py` |
-| `flow/` | the sequencer's configuration and constraints for the stock OpenROAD flow, run by `scripts/flow_sequencer.py` |
-| `model/` | the DRV model of the cell and the drv bench that fits it and compares it with transistors (`python3 -m model.bench`), with its cold searches (`--search dc`, `--search none`) |
-| `benches/` | ngspice decks; `benches/stim/` holds the host programs typed out by `scripts/gen_stimulus.py` from `hayret/stimulus.py`; `benches/blocks/` holds block testbenches run by `make blocks` |
-| `hayret/` | host programs and the measurement code that turns waveforms into figures |
-| `signoff/` | the sign-off configurations of the whole circuit and of the drawn array, the locked limits and the pending list |
-| `tests/` | tests of the measurement code, the DRV model and the logic benches' readers, their inputs (`tests/cases/`) and the planted faults |
-| `doc/` | datasheet, design review, design failures, and the records of the four attempts at the transistor DRV bound at -40 C (`doc/records/`) |
+standby and startup benches take 5 to 8 CPU-minutes a run, so each ran at one crossing, the one
+where it had failed before (`doc/failures.rst`), in `signoff sim` on the tree of 681d6ff:
+standby at ss -40 C 1.62 V, where its hold check had failed, and startup at sf -40 C 1.62 V,
+where the first read after reset had once returned 0x0000. In that standby run the array rail
+was 0.2 mV from VRET in the judged hold. They were not run again on this tree, whose changes to
+those decks gave the same figures at every locked corner.
 
 ## CPU time
 
