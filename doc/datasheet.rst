@@ -62,7 +62,7 @@ Pins
      - supply
      - 0.6 V, 0.54 to 0.66 V
      - retention rail; sources the array leakage in standby and sinks the rail's discharge at
-       entry (0.51 mA at most)
+       entry (0.51 mA at most at the process corners without mismatch; mismatch raises it)
    * - vnb
      - bias
      - -0.4 V, -0.44 to -0.36 V
@@ -207,10 +207,10 @@ wake of one cycle, or a reset during standby, is an ordinary entry.
      - 80.9 ns at most
      - 26.1 mV at most
 
-The figures are the range over every process corner at -40 and 125 C and 1.62 and 1.98 V
-(array_header bench, schematic, with the array's load as capacitors and the pocket's
-junctions). The largest sink current is at sf -40 C 1.98 V, and the slowest entry at ss
-125 C 1.62 V. Before the delay was reset on wake, the entry after a one-cycle wake sank
+The figures are the range over every process corner at -40 and 125 C and 1.62 and 1.98 V,
+without mismatch (array_header bench, schematic, with the array's load as capacitors and the
+pocket's junctions). The largest sink current is at sf -40 C 1.98 V, and the slowest entry at
+ss 125 C 1.62 V. Before the delay was reset on wake, the entry after a one-cycle wake sank
 1.78 mA at sf 125 C 1.98 V and 2.28 mA at ff -40 C 1.98 V.
 
 Reset sets every switch control to its active state at once. The interlocks inside the bias
@@ -221,10 +221,11 @@ Standby power
 -------------
 
 Standby power is the sum of the magnitudes of V I over the vdd, vret and vnb pins, averaged
-with the clock stopped after asleep. Idle power is the same sum with the macro active at 1.8 V and the clock
-stopped. Each window is the second half of its hold, and the power bench rejects a window
-whose rails are off their pins, whose rails are still moving, or whose pin power changes by
-more than 10% between its first and last quarter.
+with the clock stopped after asleep. Idle power is the same sum with the macro active at 1.8 V
+and the clock stopped. The idle figures are with no word read since reset. A word of ones read
+last raises idle power. Each window is the second half of its hold, and the power bench
+rejects a window whose rails are off their pins, whose rails are still moving, or whose pin
+power changes by more than 10% between its first and last quarter.
 
 .. list-table::
    :header-rows: 1
@@ -718,7 +719,8 @@ the bias switch and the array header are judged at every process corner and ever
      - extracted array
      - power
    * - read_energy
-     - energy from all supplies per word read
+     - energy from all supplies per read, mean over four back-to-back reads at a 20 ns period,
+       clock and bitline precharge included, the worse of checkerboard and all-on words
      - 4 pJ
      - 2.981 pJ
      - tt

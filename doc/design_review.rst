@@ -297,3 +297,9 @@ R29 and R36. Its reviewers ran block decks and the array's own configuration.
        swept at each level, refused if any point falls back to gmin or source stepping. Both
        samples give a bound at every corner, and the row runs at all five.
      - drv_cold_bound at tt, ss, ff, sf and fs, -40 C, two samples each
+   * - R40
+     - The datasheet did not say how read energy is counted, that the vret sink maximum is
+       without mismatch, or that idle power follows no read.
+     - minor
+     - The datasheet says each where it gives the figure.
+     - datasheet (text only)
