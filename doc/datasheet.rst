@@ -62,7 +62,7 @@ Pins
      - supply
      - 0.6 V, 0.54 to 0.66 V
      - retention rail; sources the array leakage in standby and sinks the rail's discharge at
-       entry (0.51 mA at most at the process corners without mismatch; mismatch raises it)
+       entry (at most 0.51 mA over the process corners without mismatch, which can raise it)
    * - vnb
      - bias
      - -0.4 V, -0.44 to -0.36 V
