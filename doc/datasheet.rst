@@ -119,11 +119,12 @@ captures q.
 Operation
 ---------
 
-While clk is high the read bitlines are precharged and the decoders resolve the new addresses. While clk is low the
-selected write and read wordlines are high, the write drivers force the write bitlines, and the
-read column evaluates. The read latch is transparent while clk is low and closes at clk rise.
-The read bitline precharge starts only after clk is high and a dummy read wordline, loaded like
-a real one, has returned low, so precharge never fights a conducting read stack.
+While clk is high the read bitlines are precharged and the decoders resolve the new addresses.
+While clk is low the selected write and read wordlines are high, the write drivers force the
+write bitlines, and the read column evaluates. The read latch opens once a replica read column,
+loaded like a real one and a little slower, has evaluated, and closes at clk rise. The read
+bitline precharge starts only after clk is high and a dummy read wordline, loaded like a real
+one, has returned low, so precharge never fights a conducting read stack.
 
 A write and a read to different words may share a cycle. A read of the word written in the
 same cycle is not specified, and the host must forward its write data in that case. The cell is
@@ -222,10 +223,11 @@ Standby power
 
 Standby power is the sum of the magnitudes of V I over the vdd, vret and vnb pins, averaged
 with the clock stopped after asleep. Idle power is the same sum with the macro active at 1.8 V
-and the clock stopped. The idle figures are with no word read since reset. A word of ones read
-last raises idle power. Each window is the second half of its hold, and the power bench
-rejects a window whose rails are off their pins, whose rails are still moving, or whose pin
-power changes by more than 10% between its first and last quarter.
+and the clock stopped. The idle figures are with zeros in the read latches (q low). Reset does
+not set the read latches, and ones in them, from power-up or from the last word read, raise
+idle power. Each window is the second half of its hold, and the power bench rejects a window
+whose rails are off their pins, whose rails are still moving, or whose pin power changes by
+more than 10% between its first and last quarter.
 
 .. list-table::
    :header-rows: 1

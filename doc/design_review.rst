@@ -299,7 +299,7 @@ R29 and R36. Its reviewers ran block decks and the array's own configuration.
      - drv_cold_bound at tt, ss, ff, sf and fs, -40 C, two samples each
    * - R40
      - The datasheet did not say how read energy is counted, that the vret sink maximum is
-       without mismatch, or that idle power is with no word read since reset.
+       without mismatch, or that the idle figures are with zeros in the read latches.
      - minor
      - Each is stated beside its figure.
      - datasheet text
